@@ -1,0 +1,45 @@
+* host references and sensor
+
+* Each reference is a host buffer modelled as 50 ohm with 100 nF at the pin.
+.subckt rg_host vcm vexl vexh vg0 vr0 vrsl vrsh vss
+vcm_src vcm_i vss dc 1.000
+rcm vcm_i vcm 50
+ccm vcm vss 100n
+vexl_src vexl_i vss dc 0.500
+rexl vexl_i vexl 50
+cexl vexl vss 100n
+vexh_src vexh_i vss dc 1.462
+rexh vexh_i vexh 50
+cexh vexh vss 100n
+vg0_src vg0_i vss dc 0.445
+rg0 vg0_i vg0 50
+cg0 vg0 vss 100n
+vr0_src vr0_i vss dc 0.350
+rr0 vr0_i vr0 50
+cr0 vr0 vss 100n
+vrsl_src vrsl_i vss dc 0.600
+rrsl vrsl_i vrsl 50
+crsl vrsl vss 100n
+vrsh_src vrsh_i vss dc 0.980
+rrsh vrsh_i vrsh 50
+crsh vrsh vss 100n
+.ends rg_host
+
+* Cx stays a plain capacitor because the sensor is off chip and does not follow
+* the cap corner. The ESD stand-ins set a leakage, not an area: the kit's
+* dantenna current barely changes with its size.
+.subckt rg_sensor exc sense vdda vss cx=6p
+csensor exc sense {cx}
+cpad_exc exc vss 1p
+cpad_sense sense vss 1p
+xesdn_exc vss exc dantenna
+xesdp_exc exc vdda dpantenna
+xesdn_sense vss sense dantenna
+xesdp_sense sense vdda dpantenna
+.ends rg_sensor
+
+* Cr and Coff of a second array at the run's corner and temperature, by 1 kHz
+* AC currents into the Cr and Coff plates with every other plate grounded
+.subckt rg_capmeter ipr ipo vss
+xarray vss vss ipr ipo vss vss vss vss rg_caparray
+.ends rg_capmeter

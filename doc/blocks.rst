@@ -1,0 +1,194 @@
+Block reference
+===============
+
+Every block is one subcircuit in ``netlist/``. The analog runs on VDDA with
+sg13_hv MOS, and every control that reaches a switch is a VDDA-level signal
+from ``rg_lshv``. A bias pin (``ib``) is a diode-connected PMOS to VDDA inside
+the consumer, and ``rg_bias`` sinks 0.5 uA from it.
+
+Port order is the order in the ``.subckt`` line.
+
+rg_bias
+-------
+
+Constant-gm reference with start-up and an rppd resistor. The reference
+branch carries 2.5 uA at tt.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+vdda       sup   analog supply
+vssa       sup   analog ground
+ib_ctov    out   0.5 uA sink for the C-to-V op-amp
+ib_gain    out   0.5 uA sink for the gain op-amp
+ib_ramp    out   0.5 uA sink for the ramp op-amp
+ib_comp    out   0.5 uA sink for the comparator
+========== ===== ===========================================
+
+rg_ota
+------
+
+Two-stage Miller op-amp with a PMOS input pair (inputs from 0.3 to 1.4 V).
+One cell serves the three uses. Its instance parameters set the currents and
+the compensation, and each use states its own values beside the instance.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+inp        in    non-inverting input
+inn        in    inverting input
+out        out   output
+vdda       sup   analog supply
+vssa       sup   analog ground
+ib         in    bias, 0.5 uA sunk by rg_bias
+========== ===== ===========================================
+
+rg_caparray
+-----------
+
+Common-centroid cap_cmim array of 0.25 pF units (Cr 6, Coff 22, Cf1 20,
+Cs2 16, Cf2 4, four dummies to fill 9 x 8). The top plate (PLUS) of each
+capacitor faces the summing node.
+
+========== =========================================
+Port       Capacitor
+========== =========================================
+s1         C-to-V summing node: Cr, Coff and Cf1 top plates
+v1         C-to-V output: Cf1 and Cs2 bottom plates
+pr         Cr bottom plate
+po         Coff bottom plate
+c2b        Cs2 top plate (gain-stage input switch)
+s2         gain summing node: Cf2 top plate
+vh         gain output (VHOLD): Cf2 bottom plate
+vssa       dummies
+========== =========================================
+
+rg_core
+-------
+
+C-to-V integrator, Av = 4 gain stage with hold, drive switches and the array.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+sense      pad   sensor sense plate (C-to-V summing node)
+exc        pad   sensor drive plate
+vhold      out   held gain-stage output
+vcm        ref   1.000 V
+vexl       ref   0.500 V
+vexh       ref   1.462 V
+vg0        ref   0.445 V
+rst1       in    C-to-V reset and SENSE-to-VCM switch closed
+rst2       in    Cf2 short closed
+smp        in    Cs2 T-switch closed (low holds VHOLD)
+smpb       in    complement of smp (T-switch shunt to VG0)
+drv        in    step switches closed, rest switches open
+drvb       in    complement of drv
+selr       in    Cr step switch fed VEXH (phase R)
+selrb      in    complement of selr
+selx       in    EXC step switch fed VEXH, Coff step switch fed VEXL (phase X)
+selxb      in    complement of selx
+ib_ctov    in    bias of the C-to-V op-amp
+ib_gain    in    bias of the gain op-amp
+vdda       sup   analog supply
+vssa       sup   analog ground
+========== ===== ===========================================
+
+rg_ramp
+-------
+
+Switched-capacitor ramp integrator, Ci3 40 pF, Cs3 0.1 pF and 15 more Cs3
+units for fast-test. The step is charged on p1 and transferred on p2.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+vramp      out   ramp output
+vr0        ref   0.350 V, ramp start and op-amp reference
+vrsl       ref   0.600 V
+vrsh       ref   0.980 V
+rstr       in    Ci3 reset closed (ramp held at VR0)
+p1 p2      in    non-overlapping phases, summing-node side switches
+p1d p2d    in    delayed phases, plate side switches
+p1x p2x    in    fast-test units' phases (parked in p1 when FAST is low)
+p1xd p2xd  in    delayed fast-test units' phases
+ib         in    bias of the ramp op-amp
+vdda       sup   analog supply
+vssa       sup   analog ground
+========== ===== ===========================================
+
+rg_comp
+-------
+
+Preamplifier with a complementary input pair, latch and SR latch. The
+decision is taken at each rising edge of ``lat``. ``trip`` goes high at the
+first decision with inp above inn and stays high until ``clr``.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+inp        in    ramp (VRAMP)
+inn        in    held value (VHOLD)
+lat        in    latch clock
+clr        in    SR latch clear, high in ARM
+trip       out   VDDA-level trip
+vdda       sup   analog supply
+vssa       sup   analog ground
+ib         in    bias, 0.5 uA sunk by rg_bias
+========== ===== ===========================================
+
+rg_clkgen
+---------
+
+Non-overlapping phases from the 8 MHz clock in the VDDA domain. p1 lies
+inside the high half of ``clk`` and p2 inside the low half, with a gap of at
+least 3 ns at ff_hot. A delayed phase falls about 2 ns after its own phase.
+``lat`` rises a few ns after ``clk`` rises and falls with it, so the
+comparator decides while the ramp is still.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+clk        in    VDDA-level clock
+fast       in    VDDA-level fast-test enable
+p1 p2      out   phases
+p1d p2d    out   delayed phases
+p1x p2x    out   p1 or not fast, p2 and fast
+p1xd p2xd  out   p1d or not fast, p2d and fast
+lat        out   comparator latch clock
+vdda       sup   analog supply
+vssa       sup   analog ground
+========== ===== ===========================================
+
+rg_lshv
+-------
+
+1.2 V to VDDA level shifter with output drivers. With VDDD absent, out is
+low and outb is high. Each output drives up to 1 pF of switch gates.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+in         in    1.2 V logic input
+out        out   VDDA-level copy
+outb       out   VDDA-level complement
+vdda       sup   analog supply
+vddd       sup   logic supply
+vss        sup   ground
+========== ===== ===========================================
+
+rg_lslv
+-------
+
+VDDA to 1.2 V level shifter on the comparator output. Only its input stage
+uses HV devices.
+
+========== ===== ===========================================
+Port       Dir   Use
+========== ===== ===========================================
+in         in    VDDA-level input
+out        out   1.2 V logic output
+vdda       sup   analog supply
+vddd       sup   logic supply
+vss        sup   ground
+========== ===== ===========================================

@@ -1,0 +1,52 @@
+* rg_core
+
+.subckt rg_core sense exc vhold vcm vexl vexh vg0 rst1 rst2 smp smpb drv drvb selr selrb selx selxb
++ ib_ctov ib_gain vdda vssa
+
+* C-to-V integrator, summing node is the SENSE pad
+xactov vcm sense v1 vdda vssa ib_ctov rg_ota
+* Cf1 reset, 4/0.6: 3 kohm into 4.4 pF settles in ARM
+xmrst1 sense rst1 v1 vssa sg13_hv_nmos w=4u l=0.6u
+* SENSE-to-VCM, 10/0.6: holds the 16 pF pad at VCM so the reset loop sees a low feedback factor
+xmsvcm sense rst1 vcm vssa sg13_hv_nmos w=10u l=0.6u
+
+* Cr plate drive: rest VEXL, step VEXH in phase R
+xmpr_rest pr drvb vexl vssa sg13_hv_nmos w=10u l=0.6u
+xmpr_step pr drv stpr vssa sg13_hv_nmos w=10u l=0.6u
+xmpr_hi stpr selr vexh vssa sg13_hv_nmos w=10u l=0.6u
+xmpr_lo stpr selrb vexl vssa sg13_hv_nmos w=10u l=0.6u
+
+* Coff plate drive: rest VEXH, step VEXL in phase X
+xmpo_rest po drvb vexh vssa sg13_hv_nmos w=20u l=0.6u ng=2
+xmpo_step po drv stpo vssa sg13_hv_nmos w=20u l=0.6u ng=2
+xmpo_lo stpo selx vexl vssa sg13_hv_nmos w=20u l=0.6u ng=2
+xmpo_hi stpo selxb vexh vssa sg13_hv_nmos w=20u l=0.6u ng=2
+
+* EXC pad drive, matched to the Coff drive: rest VEXL, step VEXH in phase X
+xmex_rest exc drvb vexl vssa sg13_hv_nmos w=20u l=0.6u ng=2
+xmex_step exc drv stex vssa sg13_hv_nmos w=20u l=0.6u ng=2
+xmex_hi stex selx vexh vssa sg13_hv_nmos w=20u l=0.6u ng=2
+xmex_lo stex selxb vexl vssa sg13_hv_nmos w=20u l=0.6u ng=2
+
+* gain stage, Av = Cs2/Cf2 = 4
+xagain vg0 s2 vhold vdda vssa ib_gain rg_ota
+* Cf2 short, NMOS only on the held node
+xmrst2 s2 rst2 vhold vssa sg13_hv_nmos w=2u l=0.6u
+
+* Cs2 T-switch, inner node driven to VG0 while holding
+xmts1 c2b smp tmid vssa sg13_hv_nmos w=2u l=0.6u
+xmts2 tmid smp s2 vssa sg13_hv_nmos w=1u l=0.6u
+xmtsh tmid smpb vg0 vssa sg13_hv_nmos w=1u l=0.6u
+
+* capacitor array
+xarray sense v1 pr po c2b s2 vhold vssa rg_caparray
+
+* estimated wire loads
+xws1 sense vssa cparasitic c=40f
+xwv1 v1 vssa cparasitic c=30f
+xwpr pr vssa cparasitic c=20f
+xwpo po vssa cparasitic c=30f
+xws2 s2 vssa cparasitic c=10f
+xwvh vhold vssa cparasitic c=60f
+
+.ends rg_core

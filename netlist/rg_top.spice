@@ -1,0 +1,38 @@
+* rg_top
+
+.subckt rg_top exc sense vcm vexl vexh vg0 vr0 vrsl vrsh clk rst1 rst2 smp drv selr selx rstr clr fastq trip
++ vdda vddd vssa
+
+* bias
+xbias vdda vssa ib_ctov ib_gain ib_ramp ib_comp rg_bias
+
+* control level shifters, one a control
+xls_clk clk clk_h clk_hb vdda vddd vssa rg_lshv
+xls_rst1 rst1 rst1_h rst1_hb vdda vddd vssa rg_lshv
+xls_rst2 rst2 rst2_h rst2_hb vdda vddd vssa rg_lshv
+xls_smp smp smp_h smp_hb vdda vddd vssa rg_lshv
+xls_drv drv drv_h drv_hb vdda vddd vssa rg_lshv
+xls_selr selr selr_h selr_hb vdda vddd vssa rg_lshv
+xls_selx selx selx_h selx_hb vdda vddd vssa rg_lshv
+xls_rstr rstr rstr_h rstr_hb vdda vddd vssa rg_lshv
+xls_clr clr clr_h clr_hb vdda vddd vssa rg_lshv
+xls_fast fastq fast_h fast_hb vdda vddd vssa rg_lshv
+
+* front end
+xcore sense exc vhold vcm vexl vexh vg0 rst1_h rst2_h smp_h smp_hb drv_h drv_hb selr_h selr_hb selx_h selx_hb
++ ib_ctov ib_gain vdda vssa rg_core
+
+* ramp and its clocks
+xclk clk_h fast_h p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda vssa rg_clkgen
+xramp vramp vr0 vrsl vrsh rstr_h p1 p2 p1d p2d p1x p2x p1xd p2xd ib_ramp vdda vssa rg_ramp
+
+* comparator and trip back to the logic rail
+xcomp vramp vhold lat clr_h trip_h vdda vssa ib_comp rg_comp
+xls_trip trip_h trip vdda vddd vssa rg_lslv
+
+* estimated wire loads on the long nets
+xwvhold vhold vssa cparasitic c=150f
+xwvramp vramp vssa cparasitic c=150f
+xwtrip trip vssa cparasitic c=50f
+
+.ends rg_top

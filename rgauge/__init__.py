@@ -1,0 +1,1 @@
+"""Raven-Gauge measurement code."""
