@@ -38,8 +38,9 @@ xvcm s1 g vcm 0 sg13_hv_nmos w=10u l=0.6u ng=1
 xcs2 c2b b cap_cmim w=54.16u l=54.16u
 xt1 c2b vdda t 0 sg13_hv_nmos w=2u l=0.6u ng=1
 xt2 t vdda vg0 0 sg13_hv_nmos w=2u l=0.6u ng=1
-* Give the summing node a DC path so the operating point exists with the switches open.
-rdc s1 b 1t
+* Close the DC loop through a choke so the operating point exists with the
+* switches open. It is 60 Gohm at 10 Hz, so the AC loop is untouched.
+ldc s1 b 1g
 .ends ctov_loop
 
 * configurations
@@ -58,15 +59,23 @@ ii3 0 a3 dc 0 ac 0
 vi4 b4 a4 dc 0 ac 1
 ii4 0 a4 dc 0 ac 0
 
+* Start the operating point at the running state, and give the nodes between
+* open switches a DC path (1 Tohm, far below every AC impedance here).
+.option rshunt=1e12
+.nodeset v(xbias.ng)=0.7 v(xbias.pg)=2 v(a1)=1 v(a2)=1 v(a3)=1 v(a4)=1
+
 .control
-save a1 b1 a2 b2 a3 b3 a4 b4 i(vi1) i(vi2) i(vi3) i(vi4) i(vvdd)
+save a1 b1 a2 b2 a3 b3 a4 b4 i(vi1) i(vi2) i(vi3) i(vi4) 
 op
-print i(vvdd)
 print v(a1) v(a2) v(a3) v(a4)
+let op_error = abs(v(a1) - 1.0) + abs(v(a2) - 1.0) + abs(v(a3) - 1.0) + abs(v(a4) - 1.0)
+if op_error > 0.1
+  echo "stab_ctov: outputs are not at their reference, the operating point failed"
+  quit 1
+end
 
 * inject voltage
 ac dec 40 10 1g
-let ac_plot = 1
 setplot ac1
 
 * inject current
@@ -80,18 +89,18 @@ alter ii3 acmag = 1
 alter ii4 acmag = 1
 ac dec 40 10 1g
 
-* loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(a)/v(b), Ti = -(1 + i)/(-i) with i = i(vi)
+* loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(a)/v(b), Ti = -(1 + i)/i with i = i(vi)
 let tv1 = -ac1.v(a1)/ac1.v(b1)
-let ti1 = (1 + i(vi1))/i(vi1)
+let ti1 = -(1 + i(vi1))/i(vi1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
 let tv2 = -ac1.v(a2)/ac1.v(b2)
-let ti2 = (1 + i(vi2))/i(vi2)
+let ti2 = -(1 + i(vi2))/i(vi2)
 let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
 let tv3 = -ac1.v(a3)/ac1.v(b3)
-let ti3 = (1 + i(vi3))/i(vi3)
+let ti3 = -(1 + i(vi3))/i(vi3)
 let t3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
 let tv4 = -ac1.v(a4)/ac1.v(b4)
-let ti4 = (1 + i(vi4))/i(vi4)
+let ti4 = -(1 + i(vi4))/i(vi4)
 let t4 = (tv4*ti4 - 1)/(tv4 + ti4 + 2)
 let pm1 = 180 + cph(t1)*180/pi
 let pm2 = 180 + cph(t2)*180/pi

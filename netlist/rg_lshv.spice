@@ -14,8 +14,9 @@ xmdn_a na inb vss vss sg13_hv_nmos w=10u l=0.6u ng=2
 xmup_b nb na vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmup_a na nb vdda vdda sg13_hv_pmos w=0.5u l=1u
 
-* VDDD-absent detector, 0.3/20 pull-up draws tens of nA with VDDD present
-xmdet_p absent vddd vdda vdda sg13_hv_pmos w=0.3u l=20u
+* VDDD-absent detector, two 0.15/20 pull-ups in series draw tens of nA with VDDD present
+xmdet_pa detm vddd vdda vdda sg13_hv_pmos w=0.15u l=20u
+xmdet_pb absent vddd detm vdda sg13_hv_pmos w=0.15u l=20u
 xmdet_n absent vddd vss vss sg13_hv_nmos w=1u l=0.6u
 xmrst na absent vss vss sg13_hv_nmos w=1u l=0.6u
 

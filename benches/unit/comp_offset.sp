@@ -55,7 +55,7 @@ xlv10 trip10 trl10 vdda vddd 0 rg_lslv
 xlv22 trip22 trl22 vdda vddd 0 rg_lslv
 
 * share the parameters with the control section
-.csparam vhalf=$&vhalf rs={rs} re={re} ts={ts} te={te} tstep={tstep}
+.csparam vhalf={vdd/2} rs={rs} re={re} ts={ts} te={te} tstep={tstep}
 
 .option method=gear reltol=1e-4
 .save v(lat) v(clr) v(inn04) v(inn10) v(inn22) v(trip04) v(trip10) v(trip22) i(vddcmp)

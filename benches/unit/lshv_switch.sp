@@ -33,6 +33,8 @@ coutb2 outb2 0 1p
 .meas tran tf_out trig v(out) val={0.9*vdd} fall=2 targ v(out) val={0.1*vdd} fall=2
 .meas tran idda_mean avg i(vdda) from=500n to=1000n
 .meas tran iddd_mean avg i(vddd) from=500n to=1000n
+.meas tran idda_static avg i(vdda) from=1.14u to=1.17u
+.meas tran iddd2_static avg i(vddd2) from=1.14u to=1.17u
 .meas tran out2_absent find v(out2) at=0.35u
 .meas tran outb2_absent find v(outb2) at=0.35u
 .meas tran out2_present find v(out2) at=1.5u

@@ -1,0 +1,34 @@
+# Raven-Gauge
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tables convert test pytest signoff clean
+
+all: cosim tables
+
+include mk/logic.mk
+
+# gm/ID tables from ngspice sweeps
+tables:
+	$(PYTHON) scripts/gmid_tables.py
+
+# one conversion at tt on the default 6.0 pF sensor
+convert: cosim
+	signoff sim signoff/raven_gauge.toml conversion --corner tt --samples 0
+
+pytest: cosim
+	$(PYTHON) -m pytest -v tests
+
+# every configuration in signoff/, whole
+signoff: cosim
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before any design work. The table keeps each finding with its failing case, its severity, the fix and the run that covers it. A run named as not built or not yet made has not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - C-to-V op-amp at feedback factor 1 in reset, gain op-amp with Cf2 shorted, 9 to 48 degrees
+     - blocks phase margins
+     - SENSE-to-VCM switch closes with the Cf1 reset, amplifier sized for each configuration
+     - stab_ctov and stab_gain list every configuration; margins at three corners not yet recorded
+   * - 2
+     - 3.8 fC ramp step against HV switch charge and op-amp offset
+     - blocks lsb_model
+     - 38 fC step: Ci3 40 pF, Cs3 0.1 pF, VRSH - VRSL 0.38 V (rg_ramp)
+     - model bench, not built yet
+   * - 3
+     - every normal-mode ramp ran to 2048 counts, 37 minutes
+     - blocks conversion_typ
+     - sequencer leaves RAMP one cycle after the trip
+     - conversion bench prints its time points; wall time not yet recorded
+   * - 4
+     - droop budget at typical Cf2, default gmin 1e-12 S
+     - risks hold_droop_hot
+     - 7.0 pA budget, gmin 1e-15 S in the hold bench
+     - hold bench, not built yet
+   * - 5
+     - released Cs2 input plate leaks differently in each phase
+     - blocks hold_droop_hot
+     - NMOS T-switch at the gain summing node with its inner node on VG0 (rg_core)
+     - hold bench, not built yet
+   * - 6
+     - fast-test ramp stopped at count 127, OVF never in fast-test
+     - risks conversion_fast
+     - 129 fast cycles, OVF in either mode (rg_sequencer)
+     - logic testbench in Icarus (tests/test_logic.py)
+   * - 7
+     - one code port, so no bench could form Cx
+     - risks conversion rows
+     - three result registers, SEL read select, stored results shown to the bench
+     - conversion bench reads N0, Nr and Nx from the stored results
+   * - 8
+     - simulated Cr and Coff undefined, perimeter term ignored
+     - blocks accuracy rows
+     - unit drawn 12.855 um square, 0.250 pF at tt with its perimeter; Cr and Coff measured in each run
+     - accuracy and conversion benches print cr_pf and coff_pf
+   * - 9
+     - release order, polarity, meaning of Z and HOLD order open
+     - risks accuracy rows
+     - sequence table states order and polarity, Z feeds each step switch its rest level
+     - logic testbench checks edge cycles; accuracy bench uses the same order
+   * - 10
+     - ramp bow of 15.8 counts at 70 dB
+     - costs margin
+     - 0.38 V step reference
+     - model bench, not built yet
+   * - 11
+     - gain op-amp output range narrower than VHOLD range
+     - risks conversion_fast
+     - 70 dB over 0.35 to 2.3 V
+     - fasttest at ff_hot with 7 pF; not yet run
+   * - 12
+     - comparator offset depends on input level
+     - costs margin
+     - complementary preamplifier, offset change under 1 mV
+     - comparator mismatch bench, not built yet
+   * - 13
+     - skew between EXC and Coff edges saturates the op-amps
+     - costs settling
+     - both plates driven by matched switches from one control
+     - conversion waveforms at ss_cold, not yet run
+   * - 14
+     - 0.3 mV noise budget does not close
+     - costs margin
+     - budget about 1 mV, an estimate from .noise
+     - datasheet noise estimate, not built yet
+   * - 15
+     - reset closing with the hold release dumps Cf1 charge
+     - blocks accuracy rows
+     - hold at HOLD cycle 0, reset at cycle 1
+     - logic testbench; swapped-order run not yet made
+   * - 16
+     - plain HV level shifter takes 87 ns at sf, -40 C, 3.6 V, 1.08 V
+     - blocks the conversion at a crossing
+     - rg_lshv switches within 10 ns there
+     - rg_lshv block bench at sf_cold and fs_cold
+   * - 17
+     - open sensor trips at the first decision with no flag
+     - risks silent wrong results
+     - UNDER and OVF per phase
+     - logic testbench; fast-test run with Cx = 0 not yet made
+   * - 18
+     - ramp op-amp in fast-test drives about 1.65 pF
+     - blocks phase_margin_ramp
+     - fast-test configuration in stab_ramp
+     - stab_ramp
+   * - 19
+     - kit dantenna leaks 0.5 nA on the held node
+     - blocks hold_droop_hot after layout
+     - no antenna diode or PMOS on held or integrating nets
+     - extracted hold bench, not built yet
+   * - 20
+     - 3.6 V across thick-oxide gates rated 3.3 V
+     - reliability
+     - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on full-swing devices
+     - largest voltages not yet printed by the conversion bench
+   * - 21
+     - trip entering the logic with no stated timing
+     - risks every code
+     - two-flop synchroniser, SR latch cleared in ARM
+     - logic testbench with trips near the clock edge
+   * - 22
+     - top code range never meets slow transistors at -40 C, 2.7 V
+     - risks conversion at a crossing
+     - crossing runs outside CI
+     - not yet run
+   * - 23
+     - START while busy, unsynchronised inputs, FAST changing
+     - risks every code
+     - inputs synchronised, START ignored while busy, FAST latched
+     - logic testbench
+   * - 24
+     - random shifter outputs with VDDD absent, reference back-powering VDDA
+     - risks the host references
+     - rg_lshv output defined without VDDD, NMOS-only switches on reference nets
+     - start-up bench with each rail first, not built yet
+   * - 25
+     - run time of the hold bench and the model
+     - risks time-outs
+     - early exit, held hold bench, short model runs
+     - each bench prints its time points
+   * - 26
+     - trip at the last count lost to the latency
+     - risks conversion_fast
+     - RAMP runs to the last count plus the latency
+     - logic testbench
+   * - 27
+     - noise 0.8 to 1.3 mV rms a phase
+     - costs resolution
+     - budget about 1 mV, estimate from .noise
+     - datasheet, not built yet
+   * - 28
+     - extracted coupling from drive nets into summing nodes
+     - risks accuracy after layout
+     - at most 2 fF, printed after extraction
+     - layout, not built yet
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Status
+   * - The 6 pF code fell below zero at wcs because the 0.25 pF unit simulated 2 fF high
+     - The unit is now a 12.855 um square, 249.9 fF at tt and 274.7 fF at wcs (a 1 kHz AC run of one unit at tt, ss_cold and ff_hot). The code table and the M and N0 limits from simulated Cr and Coff at each corner are not yet recomputed.
+   * - The start-up row could pass with the bias stuck at zero current
+     - The start-up bench starts its operating point from a nodeset at the running state and prints no figure outside an absolute current band. The run without the start-up branch is not yet recorded here.
+   * - START was neither level nor edge
+     - A synchronised rising edge of START begins a conversion and clears DONE, and DONE and the results hold until the next accepted edge. The logic testbench holds START high past DONE.
+
