@@ -4,7 +4,7 @@
 + ib_ctov ib_gain vdda vssa
 
 * C-to-V integrator, summing node is the SENSE pad
-xactov vcm sense v1 vdda vssa ib_ctov rg_ota
+xactov vcm sense v1 vdda vssa ib_ctov rg_ota ntail=20 nout=48 cc=2p rz=12k
 * Cf1 reset, 4/0.6: 3 kohm into 4.4 pF settles in ARM
 xmrst1 sense rst1 v1 vssa sg13_hv_nmos w=4u l=0.6u
 * SENSE-to-VCM, 10/0.6: holds the 16 pF pad at VCM so the reset loop sees a low feedback factor
@@ -29,7 +29,7 @@ xmex_hi stex selx vexh vssa sg13_hv_nmos w=20u l=0.6u ng=2
 xmex_lo stex selxb vexl vssa sg13_hv_nmos w=20u l=0.6u ng=2
 
 * gain stage, Av = Cs2/Cf2 = 4
-xagain vg0 s2 vhold vdda vssa ib_gain rg_ota
+xagain vg0 s2 vhold vdda vssa ib_gain rg_ota ntail=12 nout=28 cc=1.2p rz=24k
 * Cf2 short, NMOS only on the held node
 xmrst2 s2 rst2 vhold vssa sg13_hv_nmos w=2u l=0.6u
 

@@ -3,7 +3,7 @@
 .subckt rg_ramp vramp vr0 vrsl vrsh rstr p1 p2 p1d p2d p1x p2x p1xd p2xd ib vdda vssa
 
 * integrator op-amp, summing node at VR0
-xaramp vr0 s3 vramp vdda vssa ib rg_ota
+xaramp vr0 s3 vramp vdda vssa ib rg_ota ntail=16 nout=40 cc=0.8p rz=20k
 
 * Ci3, 16 x 2.5 pF, 40.77 um squares with their perimeter
 xci0 s3 vramp cap_cmim w=40.77u l=40.77u

@@ -10,7 +10,7 @@ xd4 o4 o4 vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 .nodeset v(xbias.ng)=0.7
 .control
 op
-print i(vm1) -i(vdd) v(xbias.ng) v(xbias.pg) v(xbias.su) v(xbias.ns) v(o1)
+print i(vm1) v(xbias.ng) v(xbias.pg) v(xbias.su) v(xbias.ns) v(o1)
 tran 0.1u 60u
 meas tran iout find i(vm1) at=59u
 meas tran itot find i(vdd) at=59u

@@ -19,15 +19,18 @@ The analog runs on sg13_hv MOS from VDDA (2.7 to 3.6 V). The sequencer, the 11-b
 
 ## Results
 
-This is a first cut. Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met yet stands in `signoff/pending` with its reason. No figure in this table is signed off.
+This is a first cut. Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met yet stands in `signoff/pending` with its reason. The figures below come from one `make test` run in a fresh clone, which ended SIGNOFF OPEN, so none of them is signed off.
 
 | Row | Limit | Figure | Made by |
 |---|---|---|---|
-| conversion_typ | within 15 fF | not yet met | `make convert` (conversion bench at tt) |
-| accuracy_typ | within 10 fF | not yet met | `signoff sim signoff/raven_gauge.toml accuracy --corner tt --samples 0` |
-| supply_current_typ | at most 200 uA | not yet met | conversion bench at tt |
-| phase margins | at least 55 degrees | not yet met | stab_ctov, stab_gain, stab_ramp benches |
-| bias_startup | 95 to 105 % | not yet met | startup bench |
+| phase_margin_ctov | at least 55 degrees | 79.7 (worst, ss_cold), schematic | `signoff run signoff/raven_gauge.toml` (stab_ctov at tt, ss_cold, ff_hot) |
+| phase_margin_gain | at least 55 degrees | 74.8 (worst, ss_cold), schematic | `signoff run signoff/raven_gauge.toml` (stab_gain) |
+| phase_margin_ramp | at least 55 degrees | 71.8 (worst, ff_hot), schematic | `signoff run signoff/raven_gauge.toml` (stab_ramp) |
+| bias_startup | 95 to 105 % | 100 at every corner and supply ramp, schematic | `signoff run signoff/raven_gauge.toml` (startup) |
+| conversion_typ | within 15 fF | not measured: the bench did not finish within 20 minutes | conversion bench at tt |
+| supply_current_typ | at most 200 uA | not measured, as above | conversion bench at tt |
+| conversion_fast | within 80 fF | not measured: the bench did not finish within 8 minutes | fasttest bench |
+| accuracy_typ, accuracy_mismatch | within 10 fF, within 30 fF | not measured: the bench did not finish within 6 minutes | accuracy bench |
 
 The model, logic bench, OpenROAD flow, layout and planted faults are not built yet.
 
