@@ -26,15 +26,17 @@ crsh vrsh vss 100n
 .ends rg_host
 
 * Cx stays a plain capacitor because the sensor is off chip and does not follow
-* the cap corner. The ESD stand-ins set a leakage, not an area: the kit's
-* dantenna current barely changes with its size.
+* the cap corner. Each pad has a reverse-biased junction to either rail as ESD
+* leakage. The n-side junction is the drain of an off HV NMOS, because the
+* kit's dantenna, through ngspice's fit of its breakdown, steps its reverse
+* current by 37 pA near 78 mV and stalls every transient there.
 .subckt rg_sensor exc sense vdda vss cx=6p
 csensor exc sense {cx}
 cpad_exc exc vss 1p
 cpad_sense sense vss 1p
-xesdn_exc vss exc dantenna
+xesdn_exc exc vss vss vss sg13_hv_nmos w=10u l=0.6u
 xesdp_exc exc vdda dpantenna
-xesdn_sense vss sense dantenna
+xesdn_sense sense vss vss vss sg13_hv_nmos w=10u l=0.6u
 xesdp_sense sense vdda dpantenna
 .ends rg_sensor
 

@@ -6,17 +6,18 @@
 * bias
 xbias vdda vssa ib_ctov ib_gain ib_ramp ib_comp rg_bias
 
-* control level shifters, one a control
-xls_clk clk clk_h clk_hb vdda vddd vssa rg_lshv
-xls_rst1 rst1 rst1_h rst1_hb vdda vddd vssa rg_lshv
-xls_rst2 rst2 rst2_h rst2_hb vdda vddd vssa rg_lshv
-xls_smp smp smp_h smp_hb vdda vddd vssa rg_lshv
-xls_drv drv drv_h drv_hb vdda vddd vssa rg_lshv
-xls_selr selr selr_h selr_hb vdda vddd vssa rg_lshv
-xls_selx selx selx_h selx_hb vdda vddd vssa rg_lshv
-xls_rstr rstr rstr_h rstr_hb vdda vddd vssa rg_lshv
-xls_clr clr clr_h clr_hb vdda vddd vssa rg_lshv
-xls_fast fastq fast_h fast_hb vdda vddd vssa rg_lshv
+* control level shifters, one a control, complementary outputs where a switch needs them
+xdetect absent vdda vddd vssa rg_lshv_detect
+xls_clk clk clk_h absent vdda vddd vssa rg_lshv1
+xls_rst1 rst1 rst1_h absent vdda vddd vssa rg_lshv1
+xls_rst2 rst2 rst2_h absent vdda vddd vssa rg_lshv1
+xls_smp smp smp_h smp_hb absent vdda vddd vssa rg_lshv
+xls_drv drv drv_h drv_hb absent vdda vddd vssa rg_lshv
+xls_selr selr selr_h selr_hb absent vdda vddd vssa rg_lshv
+xls_selx selx selx_h selx_hb absent vdda vddd vssa rg_lshv
+xls_rstr rstr rstr_h absent vdda vddd vssa rg_lshv1
+xls_clr clr clr_h absent vdda vddd vssa rg_lshv1
+xls_fast fastq fast_h absent vdda vddd vssa rg_lshv1
 
 * front end
 xcore sense exc vhold vcm vexl vexh vg0 rst1_h rst2_h smp_h smp_hb drv_h drv_hb selr_h selr_hb selx_h selx_hb

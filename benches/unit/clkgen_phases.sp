@@ -9,11 +9,12 @@ vddd vddd 0 {vddd}
 vclk clksrc 0 pulse(0 {vddd} 20n 1n 1n 61.5n 125n)
 rclk clksrc clkr 1k
 xbclk clkl clkr vddd 0 sg13g2_buf_1
-xlsclk clkl clk clkn vdda vddd 0 rg_lshv
+xdetect absent vdda vddd 0 rg_lshv_detect
+xlsclk clkl clk clkn absent vdda vddd 0 rg_lshv
 vfast fastsrc 0 pwl(0 0 1.0u 0 1.001u {vddd})
 rfast fastsrc fastr 1k
 xbfast fastl fastr vddd 0 sg13g2_buf_1
-xlsfast fastl fast fastn vdda vddd 0 rg_lshv
+xlsfast fastl fast fastn absent vdda vddd 0 rg_lshv
 
 xdut clk fast p1 p2 p1d p2d p1x p2x p1xd p2xd lat vddc 0 rg_clkgen
 

@@ -14,7 +14,8 @@ ib22 ib22 0 0.5u
 vclk clksrc 0 pulse(0 {vddd} 20n 1n 1n 61.5n 125n)
 rclk clksrc clkr 1k
 xbclk clkl clkr vddd 0 sg13g2_buf_1
-xlsclk clkl clk clkn vdda vddd 0 rg_lshv
+xdetect absent vdda vddd 0 rg_lshv_detect
+xlsclk clkl clk clkn absent vdda vddd 0 rg_lshv
 xclkgen clk 0 p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda 0 rg_clkgen
 cp1 p1 0 0.2p
 cp2 p2 0 0.2p
@@ -23,7 +24,7 @@ cp2d p2d 0 0.2p
 vclr clrsrc 0 pwl(0 {vddd} 0.3u {vddd} 0.301u 0 7.0u 0 7.001u {vddd} 7.3u {vddd} 7.301u 0)
 rclr clrsrc clrr 1k
 xbclr clrl clrr vddd 0 sg13g2_buf_1
-xlsclr clrl clr clrn vdda vddd 0 rg_lshv
+xlsclr clrl clr clrn absent vdda vddd 0 rg_lshv
 
 * held input, behind 2 kohm with 1 pF to show kickback
 vinn04 inn04s 0 0.4

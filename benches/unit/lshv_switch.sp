@@ -9,14 +9,16 @@ vddd2 vddd2 0 pwl(0 0 0.4u 0 0.45u {vddd} 1.6u {vddd} 1.65u 0)
 vstim stim 0 pulse(0 {vddd} 50n 1n 1n 62.5n 125n)
 rstim stim stimr 1k
 xbuf in stimr vddd 0 sg13g2_buf_1
-xdut in out outb vdda vddd 0 rg_lshv
+xdetect absent vdda vddd 0 rg_lshv_detect
+xdut in out outb absent vdda vddd 0 rg_lshv
 cout out 0 1p
 coutb outb 0 1p
 
 * second instance loses VDDD while its input is high
 vin2 stim2 0 pwl(0 0 0.5u 0 0.501u {vddd})
 xbuf2 in2 stim2 vddd2 0 sg13g2_buf_1
-xabs in2 out2 outb2 vdda vddd2 0 rg_lshv
+xdetect2 absent2 vdda vddd2 0 rg_lshv_detect
+xabs in2 out2 outb2 absent2 vdda vddd2 0 rg_lshv
 cout2 out2 0 1p
 coutb2 outb2 0 1p
 
