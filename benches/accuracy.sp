@@ -1,18 +1,7 @@
 accuracy: held front-end outputs of the Z, R and X phases
-.include benches/host.inc
-.include netlist/rg_top.spice
 .param cx=6p
-.param tclk=125n
+.include benches/frame.inc
 .param tphase={40*tclk}
-
-* supplies, VDDD first, started from zero
-vdda vdda 0 pwl(0 0 0.2u 0 1.2u {vdd})
-vddd vddd 0 pwl(0 0 0.5u {vddd})
-
-* host references and sensor
-xhost vcm vexl vexh vg0 vr0 vrsl vrsh 0 rg_host
-xsensor exc sense vdda 0 rg_sensor cx={cx}
-.ic v(vcm)=1.000 v(vexl)=0.500 v(vexh)=1.462 v(vg0)=0.445 v(vr0)=0.350 v(vrsl)=0.600 v(vrsh)=0.980
 
 * sequence of one phase, 40 cycles: ARM 16, EXCITE 16, HOLD 2, ramp 6
 vclk clk_s 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
@@ -40,15 +29,6 @@ xbrstr rstr rstr_s vddd 0 sg13g2_buf_1
 xbclr clr clr_s vddd 0 sg13g2_buf_1
 xbfast fastq fast_s vddd 0 sg13g2_buf_1
 
-* circuit
-xtop exc sense vcm vexl vexh vg0 vr0 vrsl vrsh clk rst1 rst2 smp drv selr selx rstr clr fastq trip
-+ vdda vddd 0 rg_top
-
-* Cr and Coff meter, 1 V/us ramps on the plates
-vmpr mpr 0 pwl(0 0 0.5u 0 1.5u 1)
-vmpo mpo 0 pwl(0 0 0.5u 0 1.5u 1)
-xmeter mpr mpo 0 rg_capmeter
-
 .control
 save i(vmpr) i(vmpo) v(xtop.vhold) v(xtop.smp_h) v(xtop.xcore.v1) v(sense) v(exc)
 
@@ -61,8 +41,10 @@ meas tran icoff avg i(vmpo) from=0.8u to=1.3u
 let cr_pf = abs(icr)/1e6*1e12
 let coff_pf = abs(icoff)/1e6*1e12
 print cr_pf coff_pf
-print length(time)
 write accuracy.raw v(xtop.vhold) v(xtop.smp_h) v(xtop.xcore.v1) v(sense) v(exc)
-rusage totaltime
+rusage all
+let points = length(time)
+let points_a_cycle = points/160
+print points points_a_cycle
 .endc
 .end

@@ -1,18 +1,21 @@
 * rg_clkgen
 
-.subckt rg_clkgen clk fast p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda vssa
+.subckt rg_clkgen clk fast rstr p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda vssa
 
-* clock inversion
-xclkb clkb clk vdda vssa rg_clkgen_inv wn=1u wp=2.5u
+* stop the clock high while the ramp is held in reset
+* rstr changes only after a rising edge of clk, while clk is high, so the OR
+* passes no runt pulse at either end of a ramp. P1 and lat then stay high.
+xgate clkb clk rstr vdda vssa rg_clkgen_nor2 wn=1u wp=5u
+xclkg clkg clkb vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 
 * non-overlap latch, each side waits for the other's delayed phase to fall
 xnor1 a1 clkb f2 vdda vssa rg_clkgen_nor2 wn=0.5u wp=2u
-xnor2 a2 clk f1 vdda vssa rg_clkgen_nor2 wn=0.5u wp=2u
+xnor2 a2 clkg f1 vdda vssa rg_clkgen_nor2 wn=0.5u wp=2u
 
-* feedback delay, adds about 1 ns of gap behind the delayed phases
-xf1a f1a p1d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
+* feedback delay, long channels for about 3 ns of gap behind the delayed phases
+xf1a f1a p1d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u lengthn=6u lengthp=6u
 xf1 f1 f1a vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
-xf2a f2a p2d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
+xf2a f2a p2d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u lengthn=6u lengthp=6u
 xf2 f2 f2a vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
 
 * phase drivers for 0.2 pF
@@ -45,7 +48,7 @@ xp2xdi p2xdi p2xdn vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 xp2xd p2xd p2xdi vdda vssa rg_clkgen_inv wn=6u wp=15u
 
 * latch clock, high once clk has been high for the slow delay
-xlats lats clk vdda vssa rg_clkgen_slow
+xlats lats clkg vdda vssa rg_clkgen_slow
 xlatn latq clkb lats vdda vssa rg_clkgen_nor2 wn=1u wp=4u
 xlatb latb latq vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 xlat lat latb vdda vssa rg_clkgen_inv wn=2u wp=5u
@@ -53,9 +56,9 @@ xlat lat latb vdda vssa rg_clkgen_inv wn=2u wp=5u
 .ends
 
 * inverter
-.subckt rg_clkgen_inv y a vdda vssa wn=1u wp=2.5u
-xmn y a vssa vssa sg13_hv_nmos w={wn} l=0.6u
-xmp y a vdda vdda sg13_hv_pmos w={wp} l=0.5u
+.subckt rg_clkgen_inv y a vdda vssa wn=1u wp=2.5u lengthn=0.6u lengthp=0.5u
+xmn y a vssa vssa sg13_hv_nmos w={wn} l={lengthn}
+xmp y a vdda vdda sg13_hv_pmos w={wp} l={lengthp}
 .ends
 
 * two-input NOR

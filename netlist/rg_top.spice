@@ -24,7 +24,7 @@ xcore sense exc vhold vcm vexl vexh vg0 rst1_h rst2_h smp_h smp_hb drv_h drv_hb 
 + ib_ctov ib_gain vdda vssa rg_core
 
 * ramp and its clocks
-xclk clk_h fast_h p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda vssa rg_clkgen
+xclk clk_h fast_h rstr_h p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda vssa rg_clkgen
 xramp vramp vr0 vrsl vrsh rstr_h p1 p2 p1d p2d p1x p2x p1xd p2xd ib_ramp vdda vssa rg_ramp
 
 * comparator and trip back to the logic rail

@@ -16,7 +16,7 @@ rfast fastsrc fastr 1k
 xbfast fastl fastr vddd 0 sg13g2_buf_1
 xlsfast fastl fast fastn absent vdda vddd 0 rg_lshv
 
-xdut clk fast p1 p2 p1d p2d p1x p2x p1xd p2xd lat vddc 0 rg_clkgen
+xdut clk fast 0 p1 p2 p1d p2d p1x p2x p1xd p2xd lat vddc 0 rg_clkgen
 
 * loads, ramp switch gates and one comparator latch input
 c1 p1 0 0.2p

@@ -16,7 +16,7 @@ rclk clksrc clkr 1k
 xbclk clkl clkr vddd 0 sg13g2_buf_1
 xdetect absent vdda vddd 0 rg_lshv_detect
 xlsclk clkl clk clkn absent vdda vddd 0 rg_lshv
-xclkgen clk 0 p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda 0 rg_clkgen
+xclkgen clk 0 0 p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda 0 rg_clkgen
 cp1 p1 0 0.2p
 cp2 p2 0 0.2p
 cp1d p1d 0 0.2p
