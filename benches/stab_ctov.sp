@@ -1,53 +1,18 @@
 C-to-V op-amp loop gain in every switched configuration
 
-.param cc_ctov=2p rz_ctov=12k
+.include benches/host.inc
+.include benches/stab_core.inc
 
-* references through 50 ohm and 100 nF
 vvdd vdda 0 {vdd}
-vvcm vcm_s 0 1.0
-rvcm vcm_s vcm 50
-cvcm vcm 0 100n
-vvexl vexl_s 0 0.5
-rvexl vexl_s vexl 50
-cvexl vexl 0 100n
-vvg0 vg0_s 0 0.445
-rvg0 vg0_s vg0 50
-cvg0 vg0 0 100n
 
-* bias, one output a configuration
-xbias vdda 0 ib1 ib2 ib3 ib4 rg_bias
-
-* One configuration: op-amp output at a, feedback network at b.
-* reset = 1 closes the Cf1 reset and the SENSE-to-VCM switches.
-.subckt ctov_loop a b vdda ib vcm vexl vg0 cx=6.5p reset=0
-xota vcm s1 a vdda 0 ib rg_ota ntail=20 nout=48 cc={cc_ctov} rz={rz_ctov}
-vgate g 0 {reset*vdd}
-* summing node: pad, sensor, Cr and Coff with their plates on VEXL
-cpad s1 0 1p
-cx s1 exc {cx}
-xswx exc vdda vexl 0 sg13_hv_nmos w=10u l=0.6u ng=1
-xcr s1 pr cap_cmim w=31.62u l=31.62u
-xswr pr vdda vexl 0 sg13_hv_nmos w=4u l=0.6u ng=1
-xcoff s1 po cap_cmim w=60.55u l=60.55u
-xswo po vdda vexl 0 sg13_hv_nmos w=4u l=0.6u ng=1
-* feedback and reset switches
-xcf1 s1 b cap_cmim w=57.74u l=57.74u
-xrst s1 g b 0 sg13_hv_nmos w=4u l=0.6u ng=1
-xvcm s1 g vcm 0 sg13_hv_nmos w=10u l=0.6u ng=1
-* Cs2 to the gain summing node, held at VG0
-xcs2 c2b b cap_cmim w=54.16u l=54.16u
-xt1 c2b vdda t 0 sg13_hv_nmos w=2u l=0.6u ng=1
-xt2 t vdda vg0 0 sg13_hv_nmos w=2u l=0.6u ng=1
-* Close the DC loop through a choke so the operating point exists with the
-* switches open. It is 60 Gohm at 10 Hz, so the AC loop is untouched.
-ldc s1 b 1g
-.ends ctov_loop
-
-* configurations
-xexc6 a1 b1 vdda ib1 vcm vexl vg0 ctov_loop cx=6p reset=0
-xexc7 a2 b2 vdda ib2 vcm vexl vg0 ctov_loop cx=7p reset=0
-xrst6 a3 b3 vdda ib3 vcm vexl vg0 ctov_loop cx=6p reset=1
-xrst7 a4 b4 vdda ib4 vcm vexl vg0 ctov_loop cx=7p reset=1
+* configurations, phase X, C-to-V loop opened between its output a and v1 at b
+* EXCITE: reset open, Cs2 on the gain summing node, plates stepped
+xexc6 a1 b1 g1 g1 vdda stab_core cx=6p reset=0 short=0 sample=1 drive=1
+xexc7 a2 b2 g2 g2 vdda stab_core cx=7p reset=0 short=0 sample=1 drive=1
+* ARM: C-to-V reset and Cf2 short closed, plates at rest
+xarm a3 b3 g3 g3 vdda stab_core cx=7p reset=1 short=1 sample=1 drive=0
+* HOLD and RAMP: C-to-V reset closed, T-switch open
+xhold a4 b4 g4 g4 vdda stab_core cx=7p reset=1 short=0 sample=0 drive=0
 
 * loop probes (Tian): series voltage from a to b, current into a
 vi1 b1 a1 dc 0 ac 1
@@ -62,13 +27,18 @@ ii4 0 a4 dc 0 ac 0
 * Start the operating point at the running state, and give the nodes between
 * open switches a DC path (1 Tohm, far below every AC impedance here).
 .option rshunt=1e12
-.nodeset v(xbias.ng)=0.7 v(xbias.pg)=2 v(a1)=1 v(a2)=1 v(a3)=1 v(a4)=1
+.nodeset v(xexc6.xbias.ng)=0.7 v(xexc6.xbias.pg)=2 v(xexc7.xbias.ng)=0.7 v(xexc7.xbias.pg)=2
+.nodeset v(xarm.xbias.ng)=0.7 v(xarm.xbias.pg)=2 v(xhold.xbias.ng)=0.7 v(xhold.xbias.pg)=2
+.nodeset v(a1)=1 v(a2)=1 v(a3)=1 v(a4)=1 v(g1)=0.445 v(g2)=0.445 v(g3)=0.445 v(g4)=0.445
 
 .control
-save a1 b1 a2 b2 a3 b3 a4 b4 i(vi1) i(vi2) i(vi3) i(vi4) 
+save a1 b1 a2 b2 a3 b3 a4 b4 g1 g2 g3 g4 i(vi1) i(vi2) i(vi3) i(vi4)
 op
-print v(a1) v(a2) v(a3) v(a4)
+print v(a1) v(a2) v(a3) v(a4) v(g1) v(g2) v(g3) v(g4)
+
+* Stop where an output is off its reference, VCM for the C-to-V, VG0 for the gain stage.
 let op_error = abs(v(a1) - 1.0) + abs(v(a2) - 1.0) + abs(v(a3) - 1.0) + abs(v(a4) - 1.0)
+let op_error = op_error + abs(v(g1) - 0.445) + abs(v(g2) - 0.445) + abs(v(g3) - 0.445) + abs(v(g4) - 0.445)
 if op_error > 0.1
   echo "stab_ctov: outputs are not at their reference, the operating point failed"
   quit 1
@@ -114,19 +84,19 @@ let db4 = db(t4)
 * margins per configuration
 meas ac t0_excite_cx6_db find db1 at=10
 meas ac t0_excite_cx7_db find db2 at=10
-meas ac t0_reset_cx6_db find db3 at=10
-meas ac t0_reset_cx7_db find db4 at=10
+meas ac t0_arm_db find db3 at=10
+meas ac t0_hold_db find db4 at=10
 meas ac ugf_excite_cx6 when db1=0 fall=1
 meas ac ugf_excite_cx7 when db2=0 fall=1
-meas ac ugf_reset_cx6 when db3=0 fall=1
-meas ac ugf_reset_cx7 when db4=0 fall=1
+meas ac ugf_arm when db3=0 fall=1
+meas ac ugf_hold when db4=0 fall=1
 meas ac pm_excite_cx6 find pm1 when db1=0 fall=1
 meas ac pm_excite_cx7 find pm2 when db2=0 fall=1
-meas ac pm_reset_cx6 find pm3 when db3=0 fall=1
-meas ac pm_reset_cx7 find pm4 when db4=0 fall=1
+meas ac pm_arm find pm3 when db3=0 fall=1
+meas ac pm_hold find pm4 when db4=0 fall=1
 
 * worst of the four; an unset measure stops the run here
-compose margins values $&pm_excite_cx6 $&pm_excite_cx7 $&pm_reset_cx6 $&pm_reset_cx7
+compose margins values $&pm_excite_cx6 $&pm_excite_cx7 $&pm_arm $&pm_hold
 let pm_deg = vecmin(margins)
 print pm_deg
 let points = length(frequency)

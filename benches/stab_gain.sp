@@ -1,45 +1,17 @@
 Gain-stage op-amp loop gain in every switched configuration
 
-.param cc_gain=1.2p rz_gain=24k
+.include benches/host.inc
+.include benches/stab_core.inc
 
-* references through 50 ohm and 100 nF
 vvdd vdda 0 {vdd}
-vvg0 vg0_s 0 0.445
-rvg0 vg0_s vg0 50
-cvg0 vg0 0 100n
-* The C-to-V output holds Cs2's input plate near VCM.
-vvcm vcm_s 0 1.0
-rvcm vcm_s vcm 50
-cvcm vcm 0 100n
 
-* bias, one output a configuration, the spare into a bench diode
-xbias vdda 0 ib1 ib2 ib3 ib4 rg_bias
-xspare ib4 ib4 vdda vdda sg13_hv_pmos w=2u l=2u ng=1
-
-* One configuration: op-amp output at a, network at b.
-* arm = 1 shorts Cf2, sample = 0 opens the T-switch and shunts its middle to VG0.
-.subckt gain_loop a b vdda ib vg0 vcm arm=0 sample=1
-xota vg0 s2 a vdda 0 ib rg_ota ntail=12 nout=28 cc={cc_gain} rz={rz_gain}
-vgarm garm 0 {arm*vdd}
-vgsmp gsmp 0 {sample*vdd}
-vgsmpb gsmpb 0 {(1-sample)*vdd}
-* Cs2 from the C-to-V output through the T-switch
-xcs2 c2b vcm cap_cmim w=51.64u l=51.64u
-xt1 c2b gsmp t 0 sg13_hv_nmos w=2u l=0.6u ng=1
-xt2 t gsmp s2 0 sg13_hv_nmos w=2u l=0.6u ng=1
-xt3 t gsmpb vg0 0 sg13_hv_nmos w=2u l=0.6u ng=1
-* feedback, its short, and the comparator input
-xcf2 s2 b cap_cmim w=25.82u l=25.82u
-xarm s2 garm b 0 sg13_hv_nmos w=2u l=0.6u ng=1
-xcomp b 0 cap_cmim w=14.14u l=14.14u
-* Close the DC loop through a choke, 60 Gohm at 10 Hz.
-ldc s2 b 1g
-.ends gain_loop
-
-* configurations
-xexc a1 b1 vdda ib1 vg0 vcm gain_loop arm=0 sample=1
-xarm a2 b2 vdda ib2 vg0 vcm gain_loop arm=1 sample=1
-xhold a3 b3 vdda ib3 vg0 vcm gain_loop arm=0 sample=0
+* configurations, phase X with 7 pF, gain loop opened between its output a and VHOLD at b
+* EXCITE: C-to-V reset and Cf2 short open, Cs2 on the gain summing node
+xexc c1 c1 a1 b1 vdda stab_core cx=7p reset=0 short=0 sample=1 drive=1
+* ARM: Cf2 shorted, Cs2 between the C-to-V output and the gain summing node
+xarm c2 c2 a2 b2 vdda stab_core cx=7p reset=1 short=1 sample=1 drive=0
+* HOLD and RAMP: T-switch open, Cf2 alone in the loop
+xhold c3 c3 a3 b3 vdda stab_core cx=7p reset=1 short=0 sample=0 drive=0
 
 * loop probes (Tian): series voltage from a to b, current into a
 vi1 b1 a1 dc 0 ac 1
@@ -52,13 +24,18 @@ ii3 0 a3 dc 0 ac 0
 * Start the operating point at the running state, and give the nodes between
 * open switches a DC path (1 Tohm, far below every AC impedance here).
 .option rshunt=1e12
-.nodeset v(xbias.ng)=0.75 v(xbias.pg)=1.75 v(a1)=0.445 v(a2)=0.445 v(a3)=0.445
+.nodeset v(xexc.xbias.ng)=0.7 v(xexc.xbias.pg)=2 v(xarm.xbias.ng)=0.7 v(xarm.xbias.pg)=2
+.nodeset v(xhold.xbias.ng)=0.7 v(xhold.xbias.pg)=2
+.nodeset v(a1)=0.445 v(a2)=0.445 v(a3)=0.445 v(c1)=1 v(c2)=1 v(c3)=1
 
 .control
-save a1 b1 a2 b2 a3 b3 i(vi1) i(vi2) i(vi3)
+save a1 b1 a2 b2 a3 b3 c1 c2 c3 i(vi1) i(vi2) i(vi3)
 op
-print v(a1) v(a2) v(a3)
+print v(a1) v(a2) v(a3) v(c1) v(c2) v(c3)
+
+* Stop where an output is off its reference, VG0 for the gain stage, VCM for the C-to-V.
 let op_error = abs(v(a1) - 0.445) + abs(v(a2) - 0.445) + abs(v(a3) - 0.445)
+let op_error = op_error + abs(v(c1) - 1.0) + abs(v(c2) - 1.0) + abs(v(c3) - 1.0)
 if op_error > 0.1
   echo "stab_gain: outputs are not at their reference, the operating point failed"
   quit 1

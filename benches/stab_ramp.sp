@@ -1,50 +1,63 @@
 Ramp op-amp loop gain in every switched configuration
 
-.param cc_ramp=0.8p rz_ramp=20k
+.include benches/host.inc
+.include benches/stab.inc
 
-* references through 50 ohm and 100 nF
+* rg_ramp's op-amp and groups, from the product's own file
+.include netlist/rg_ramp.spice
+
 vvdd vdda 0 {vdd}
-vvr0 vr0_s 0 0.35
-rvr0 vr0_s vr0 50
-cvr0 vr0 0 100n
-vvrsl vrsl_s 0 0.6
-rvrsl vrsl_s vrsl 50
-cvrsl vrsl 0 100n
 
-* bias, one output a configuration
-xbias vdda 0 ib1 ib2 ib3 ib4 rg_bias
+* rg_ramp in one switched configuration with its own references, bias and
+* comparator load, loop opened between the op-amp output a and VRAMP at b.
+* phase 1 charges Cs3 off the summing node, phase 2 puts it on. The gate levels
+* follow rg_clkgen: p1x is p1 or not FAST, p2x is p2 and FAST.
+.subckt ramp_config a b vdda phase=2 fast=0 reset=0
 
-* Cs3 unit with its two switches, closed when on = 1
-.subckt ramp_step s3 vrsl vdda on=1
-vgate g 0 {on*vdd}
-xsum s3 g p 0 sg13_hv_nmos w=1u l=0.6u ng=1
-xcs3 p q cap_cmim w=8.165u l=8.165u
-xplate q g vrsl 0 sg13_hv_nmos w=1u l=0.6u ng=1
-.ends ramp_step
+* references and bias, the unused outputs into bench diodes
+xhost vcm vexl vexh vg0 vr0 vrsl vrsh 0 rg_host
+xbias vdda 0 ib_ctov ib_gain ib_ramp ib_comp rg_bias
+xspare_ctov ib_ctov ib_ctov vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+xspare_gain ib_gain ib_gain vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 
-* One configuration: op-amp output at a, network at b. units is the number
-* of Cs3 units on the summing node (0, 1 or 16), reset = 1 shorts Ci3.
-.subckt ramp_loop a b vdda ib vr0 vrsl units=1 reset=0
-xota vr0 s3 a vdda 0 ib rg_ota ntail=16 nout=40 cc={cc_ramp} rz={rz_ramp}
-vgrst grst 0 {reset*vdd}
-xci3 s3 b cap_cmim w=163.3u l=163.3u
-xrst s3 grst b 0 sg13_hv_nmos w=4u l=0.6u ng=1
-xcomp b 0 cap_cmim w=14.14u l=14.14u
-* normal unit, then the 15 fast-test units in one capacitor of the same area
-xunit s3 vrsl vdda ramp_step on={min(units, 1)}
-vgfast gfast 0 {(units > 1)*vdd}
-xfsum s3 gfast pf 0 sg13_hv_nmos w=15u l=0.6u ng=15
-xcs3f pf qf cap_cmim w=31.62u l=31.62u
-xfplate qf gfast vrsl 0 sg13_hv_nmos w=15u l=0.6u ng=15
+* gate levels
+xrstr rstr stab_gate high={reset}
+xp1 p1 stab_gate high={2-phase}
+xp2 p2 stab_gate high={phase-1}
+xp1d p1d stab_gate high={2-phase}
+xp2d p2d stab_gate high={phase-1}
+xp1x p1x stab_gate high={max(2-phase, 1-fast)}
+xp2x p2x stab_gate high={(phase-1)*fast}
+xp1xd p1xd stab_gate high={max(2-phase, 1-fast)}
+xp2xd p2xd stab_gate high={(phase-1)*fast}
+
+* rg_ramp, its groups wired as in the cell
+xaramp vr0 s3 a vdda 0 ib_ramp rg_ota_ramp
+xintegrator s3 b rstr 0 rg_ramp_integrator
+xstep s3 vr0 vrsl vrsh p1 p2 p1d p2d 0 rg_ramp_step
+xfast s3 vr0 vrsl vrsh p1x p2x p1xd p2xd 0 rg_ramp_fast
+xwires s3 b 0 rg_ramp_wires
+
+* comparator on VRAMP with rg_top's wire load, cleared, VHOLD at VG0
+xcomp b vg0 lat clr trip vdda 0 ib_comp rg_comp
+xlat lat stab_gate high=0
+xclr clr stab_gate high=1
+xwvramp b 0 cparasitic c=150f
+
 * Close the DC loop through a choke, 60 Gohm at 10 Hz.
 ldc s3 b 1g
-.ends ramp_loop
+.ends ramp_config
 
 * configurations
-xnorm a1 b1 vdda ib1 vr0 vrsl ramp_loop units=1 reset=0
-xfast a2 b2 vdda ib2 vr0 vrsl ramp_loop units=16 reset=0
-xhold a3 b3 vdda ib3 vr0 vrsl ramp_loop units=0 reset=0
-xrst a4 b4 vdda ib4 vr0 vrsl ramp_loop units=0 reset=1
+* step, normal: Cs3 unit on the summing node
+xstep a1 b1 vdda ramp_config phase=2 fast=0 reset=0
+* step, fast-test: all 16 Cs3 units on the summing node
+xfast a2 b2 vdda ramp_config phase=2 fast=1 reset=0
+* between steps: Ci3 alone
+xhold a3 b3 vdda ramp_config phase=1 fast=0 reset=0
+* reset in ARM, between steps and in a fast-test step
+xrst a4 b4 vdda ramp_config phase=1 fast=0 reset=1
+xrstf a5 b5 vdda ramp_config phase=2 fast=1 reset=1
 
 * loop probes (Tian): series voltage from a to b, current into a
 vi1 b1 a1 dc 0 ac 1
@@ -55,17 +68,24 @@ vi3 b3 a3 dc 0 ac 1
 ii3 0 a3 dc 0 ac 0
 vi4 b4 a4 dc 0 ac 1
 ii4 0 a4 dc 0 ac 0
+vi5 b5 a5 dc 0 ac 1
+ii5 0 a5 dc 0 ac 0
 
 * Start the operating point at the running state, and give the nodes between
 * open switches a DC path (1 Tohm, far below every AC impedance here).
 .option rshunt=1e12
-.nodeset v(xbias.ng)=0.7 v(xbias.pg)=2 v(a1)=0.35 v(a2)=0.35 v(a3)=0.35 v(a4)=0.35
+.nodeset v(xstep.xbias.ng)=0.7 v(xstep.xbias.pg)=2 v(xfast.xbias.ng)=0.7 v(xfast.xbias.pg)=2
+.nodeset v(xhold.xbias.ng)=0.7 v(xhold.xbias.pg)=2 v(xrst.xbias.ng)=0.7 v(xrst.xbias.pg)=2
+.nodeset v(xrstf.xbias.ng)=0.7 v(xrstf.xbias.pg)=2
+.nodeset v(a1)=0.35 v(a2)=0.35 v(a3)=0.35 v(a4)=0.35 v(a5)=0.35
 
 .control
-save a1 b1 a2 b2 a3 b3 a4 b4 i(vi1) i(vi2) i(vi3) i(vi4)
+save a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 i(vi1) i(vi2) i(vi3) i(vi4) i(vi5)
 op
-print v(a1) v(a2) v(a3) v(a4)
-let op_error = abs(v(a1) - 0.35) + abs(v(a2) - 0.35) + abs(v(a3) - 0.35) + abs(v(a4) - 0.35)
+print v(a1) v(a2) v(a3) v(a4) v(a5)
+
+* Stop where an output is off VR0.
+let op_error = abs(v(a1) - 0.35) + abs(v(a2) - 0.35) + abs(v(a3) - 0.35) + abs(v(a4) - 0.35) + abs(v(a5) - 0.35)
 if op_error > 0.1
   echo "stab_ramp: outputs are not at VR0, the operating point failed"
   quit 1
@@ -80,10 +100,12 @@ alter vi1 acmag = 0
 alter vi2 acmag = 0
 alter vi3 acmag = 0
 alter vi4 acmag = 0
+alter vi5 acmag = 0
 alter ii1 acmag = 1
 alter ii2 acmag = 1
 alter ii3 acmag = 1
 alter ii4 acmag = 1
+alter ii5 acmag = 1
 ac dec 40 10 1g
 
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(a)/v(b), Ti = -(1 + i)/i with i = i(vi)
@@ -99,31 +121,39 @@ let t3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
 let tv4 = -ac1.v(a4)/ac1.v(b4)
 let ti4 = -(1 + i(vi4))/i(vi4)
 let t4 = (tv4*ti4 - 1)/(tv4 + ti4 + 2)
+let tv5 = -ac1.v(a5)/ac1.v(b5)
+let ti5 = -(1 + i(vi5))/i(vi5)
+let t5 = (tv5*ti5 - 1)/(tv5 + ti5 + 2)
 let pm1 = 180 + cph(t1)*180/pi
 let pm2 = 180 + cph(t2)*180/pi
 let pm3 = 180 + cph(t3)*180/pi
 let pm4 = 180 + cph(t4)*180/pi
+let pm5 = 180 + cph(t5)*180/pi
 let db1 = db(t1)
 let db2 = db(t2)
 let db3 = db(t3)
 let db4 = db(t4)
+let db5 = db(t5)
 
 * margins per configuration
 meas ac t0_step_db find db1 at=10
 meas ac t0_fast_db find db2 at=10
 meas ac t0_hold_db find db3 at=10
 meas ac t0_reset_db find db4 at=10
+meas ac t0_reset_fast_db find db5 at=10
 meas ac ugf_step when db1=0 fall=1
 meas ac ugf_fast when db2=0 fall=1
 meas ac ugf_hold when db3=0 fall=1
 meas ac ugf_reset when db4=0 fall=1
+meas ac ugf_reset_fast when db5=0 fall=1
 meas ac pm_step find pm1 when db1=0 fall=1
 meas ac pm_fast find pm2 when db2=0 fall=1
 meas ac pm_hold find pm3 when db3=0 fall=1
 meas ac pm_reset find pm4 when db4=0 fall=1
+meas ac pm_reset_fast find pm5 when db5=0 fall=1
 
-* worst of the four; an unset measure stops the run here
-compose margins values $&pm_step $&pm_fast $&pm_hold $&pm_reset
+* worst of the five; an unset measure stops the run here
+compose margins values $&pm_step $&pm_fast $&pm_hold $&pm_reset $&pm_reset_fast
 let pm_deg = vecmin(margins)
 print pm_deg
 let points = length(frequency)

@@ -2,7 +2,8 @@
 
 * Currents are multiples of the 0.5 uA bias: ntail for the tail and nout for
 * the second stage (multiples of 4). cc is the Miller capacitor, rz the nulling
-* resistor in series with it.
+* resistor in series with it. Each use sets them once in its own wrapper,
+* rg_ota_ctov and rg_ota_gain in rg_core.spice, rg_ota_ramp in rg_ramp.spice.
 .subckt rg_ota inp inn out vdda vssa ib ntail=20 nout=48 cc=2p rz=10k
 
 * bias diode, 0.5 uA at gm/ID 11 (L 2u)
