@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables convert test pytest signoff clean
+.PHONY: all tables convert test pytest signoff clean stress
 
 all: cosim tables
 
@@ -32,3 +32,7 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# largest VGS, VGD and VDS of every device through four phases, outside CI
+stress:
+	$(PYTHON) scripts/stress.py --corner ff_hot

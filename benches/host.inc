@@ -27,17 +27,19 @@ crsh vrsh vss 100n
 
 * Cx stays a plain capacitor because the sensor is off chip and does not follow
 * the cap corner. Each pad has a reverse-biased junction to either rail as ESD
-* leakage. The n-side junction is the drain of an off HV NMOS, because the
-* kit's dantenna, through ngspice's fit of its breakdown, steps its reverse
-* current by 37 pA near 78 mV and stalls every transient there.
+* leakage, the drain of an off HV NMOS to VSS and of an off HV PMOS to VDDA.
+* The kit's antenna diodes stall the transient: dantenna steps its reverse
+* current by 37 pA near 78 mV through ngspice's fit of its breakdown, and a
+* conversion stopped on the corner diode of dpantenna, which has no
+* capacitance at the inner node behind its 473 kohm.
 .subckt rg_sensor exc sense vdda vss cx=6p
 csensor exc sense {cx}
 cpad_exc exc vss 1p
 cpad_sense sense vss 1p
 xesdn_exc exc vss vss vss sg13_hv_nmos w=10u l=0.6u
-xesdp_exc exc vdda dpantenna
+xesdp_exc exc vdda vdda vdda sg13_hv_pmos w=2u l=0.5u
 xesdn_sense sense vss vss vss sg13_hv_nmos w=10u l=0.6u
-xesdp_sense sense vdda dpantenna
+xesdp_sense sense vdda vdda vdda sg13_hv_pmos w=2u l=0.5u
 .ends rg_sensor
 
 * Cr and Coff of a second array at the run's corner and temperature, by 1 kHz

@@ -29,8 +29,10 @@ rg_ota
 ------
 
 Two-stage Miller op-amp with a PMOS input pair (inputs from 0.3 to 1.4 V).
-One cell serves the three uses. Its instance parameters set the currents and
-the compensation, and each use states its own values beside the instance.
+One cell serves the three uses. Each use sets its currents and compensation
+once, in a wrapper kept in the file of the cell that uses it: ``rg_ota_ctov``
+and ``rg_ota_gain`` in ``rg_core.spice``, ``rg_ota_ramp`` in
+``rg_ramp.spice``. The stability benches instantiate the same wrappers.
 
 ========== ===== ===========================================
 Port       Dir   Use
@@ -67,6 +69,9 @@ rg_core
 -------
 
 C-to-V integrator, Av = 4 gain stage with hold, drive switches and the array.
+It is built from small groups (op-amp wrappers, reset, plate drives, hold
+switch, the array and the wire loads), which the stability benches wire up
+the same way with one loop opened.
 
 ========== ===== ===========================================
 Port       Dir   Use
@@ -98,7 +103,8 @@ rg_ramp
 -------
 
 Switched-capacitor ramp integrator, Ci3 40 pF, Cs3 0.1 pF and 15 more Cs3
-units for fast-test. The step is charged on p1 and transferred on p2.
+units for fast-test, which share one set of switches fifteen units wide. The
+step is charged on p1 and transferred on p2.
 
 ========== ===== ===========================================
 Port       Dir   Use
@@ -141,16 +147,29 @@ rg_clkgen
 ---------
 
 Non-overlapping phases from the 8 MHz clock in the VDDA domain. p1 lies
-inside the high half of ``clk`` and p2 inside the low half, with a gap of at
-least 3 ns at ff_hot. A delayed phase falls about 2 ns after its own phase.
-``lat`` rises a few ns after ``clk`` rises and falls with it, so the
-comparator decides while the ramp is still.
+inside the high half of ``clk`` and p2 inside the low half. A delayed phase
+falls about 2.4 ns after its own phase, and the opposite phase rises 3.2 to
+3.7 ns after that (unit bench ``benches/unit/clkgen_phases.sp`` at tt,
+ss_cold and ff_hot). ``lat`` rises a few ns after ``clk`` rises and falls
+with it, so the comparator decides while the ramp is still.
+
+The clock stops while ``rstr`` is high, that is outside RAMP: p1 and p1d stay
+high, so each Cs3 unit sits charged between VRSH and VR0, and ``lat`` stays
+low, so the comparator's latch rests in reset. ``rstr`` changes only after a
+rising edge of ``clk``, while ``clk`` is high, so the gate makes no runt
+phase at either end of a ramp.
+
+The switch order needs both switches of one phase off before either switch of
+the other phase turns on, or VRSH and VRSL meet through a Cs3 plate. The
+summing-node side opens before the plate side (p1 before p1d), so the sampled
+charge is set by the plate-side switch alone.
 
 ========== ===== ===========================================
 Port       Dir   Use
 ========== ===== ===========================================
 clk        in    VDDA-level clock
 fast       in    VDDA-level fast-test enable
+rstr       in    ramp reset, stops the clock while high
 p1 p2      out   phases
 p1d p2d    out   delayed phases
 p1x p2x    out   p1 or not fast, p2 and fast
@@ -163,15 +182,21 @@ vssa       sup   analog ground
 rg_lshv
 -------
 
-1.2 V to VDDA level shifter with output drivers. With VDDD absent, out is
-low and outb is high. Each output drives up to 1 pF of switch gates.
+1.2 V to VDDA level shifters with output drivers. ``rg_lshv`` has both
+outputs and serves the controls whose switches need a complement (smp, drv,
+selr, selx). ``rg_lshv1`` has one output and serves the rest. One
+``rg_lshv_detect`` per circuit tells every shifter that VDDD is absent, and
+then each ``out`` is low and each ``outb`` high. The detector draws about
+0.7 uA at tt with VDDD present. Each output drives up to 1 pF of switch
+gates.
 
 ========== ===== ===========================================
 Port       Dir   Use
 ========== ===== ===========================================
 in         in    1.2 V logic input
 out        out   VDDA-level copy
-outb       out   VDDA-level complement
+outb       out   VDDA-level complement (``rg_lshv`` only)
+absent     in    high while VDDD is absent, from ``rg_lshv_detect``
 vdda       sup   analog supply
 vddd       sup   logic supply
 vss        sup   ground

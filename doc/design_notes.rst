@@ -48,7 +48,112 @@ Start-up branch
 
 With the start-up branch removed from a copy of rg_bias, the reference stayed off at ss_cold and the start-up bench printed no passing figure, but it still started at tt and ff_hot. Leakage in the models keeps the loop gain of the zero-current state near 4 when warm, so that state is unstable there. The branch is needed at ss_cold.
 
+Sensor ESD junctions stall the transient
+----------------------------------------
+
+Every whole-circuit bench stopped at 443 ns of its power-up ramp, with steps of
+1 to 4 fs and 27 Newton iterations a point. ngspice turns the breakdown fit of
+the kit's dantenna (nbv 48.9 and 112.1 in darea and dperim) into a negative
+breakdown voltage, so its reverse current steps from 0.25 fA at 76 mV to 37 pA
+at 80 mV, and SENSE sat at 82 mV there. The sensor model's n-side junction is
+now the drain of an off sg13_hv_nmos (gate, source and bulk on VSS), a kit
+junction without the step.
+
+A normal-mode conversion at reltol 1e-3 then stopped at 32.4 us with
+'timestep too small' on the corner diode of the dpantenna on EXC. That model
+(dpcorner) has no junction capacitance behind its 473 kohm series resistance,
+so its inner node is held by gmin alone. The p-side junction is now the drain
+of an off sg13_hv_pmos (gate, source and bulk on VDDA), which leaks a few pA
+into the pad, as a real ESD diode does.
+
 Whole-circuit run time
 ----------------------
 
-In the first CI run the accuracy bench (20 us of four phases) did not finish within 6 minutes, the fast-test bench within 8 minutes and the conversion bench within 20 minutes, each tripled by signoff's patience. Their rows give no value and stay pending. The cause has not been found yet.
+In the first CI run the accuracy bench (20 us of four phases) did not finish
+within 6 minutes, the fast-test bench within 8 minutes and the conversion
+bench within 20 minutes, so their rows gave no value. After the sensor fix the
+cost was set by device count and by the clock edges. Each cut below was
+measured on the accuracy deck at tt, one ngspice thread, from its ``rusage
+all`` record.
+
+- The fifteen fast-test Cs3 units share one set of four switches, fifteen
+  unit switches wide, in place of sixty switches. One ``rg_lshv_detect``
+  serves every shifter, and the six controls that need no complement use
+  ``rg_lshv1`` without the second driver. The whole circuit now has 389 MOS
+  devices.
+- ``rg_clkgen`` stops its clock while ``rstr`` is high, that is outside RAMP.
+  Only the clock's level shifter and one gate then toggle in ARM, EXCITE and
+  HOLD, which also removes the comparator's kickback onto VHOLD while it
+  settles. The accuracy deck fell from 145,395 to 82,510 Newton iterations
+  (24,361 to 18,133 time points) at the same settings.
+- Solver settings. The reference is gear with reltol 1e-4 and a 2 ns maximum
+  step (225,526 iterations, 549 s on a loaded machine). Gear with reltol 1e-3,
+  trtol 20 and KLU at the same 2 ns step held VHOLD of Z, R and X within
+  +0.031, +0.034 and +0.032 mV of it, and is accepted (82,510 iterations,
+  229 s on the same loaded machine). The same settings with a 5 ns step held
+  Z 0.178 mV off, and reltol 5e-4 with 5 ns 0.164 mV off, so both were
+  rejected. A 3 ns step held every phase within 0.07 mV on the circuit before
+  the clock gate (139,442 against 145,395 iterations at 2 ns). Trap with
+  reltol 1e-3 held 0.57 mV off. Reltol 2e-3 and trtol 40 each stopped with
+  'timestep too small' near 9.2 us, where the C-to-V reset closes.
+- On a normal-mode conversion window (22 us, the Z ramp), a 5 ns step made
+  the ramp step 0.9409 mV against 0.9501 mV in the reference run (-0.97 %),
+  so the conversion keeps the short step too.
+
+XSPICE lowers trtol to 1 for any deck with an A device, so the conversion
+decks set ``xtrtol`` to 20 before the transient, the same as the accepted
+trtol.
+
+Ramp clock stopped with the latch clock high
+--------------------------------------------
+
+The first stopped clock held ``clk`` high, and with it ``lat``. The
+comparator then kept the decision it had taken at the end of the previous
+ramp through ARM and EXCITE, and set the trip latch as soon as ``clr`` fell at
+the next RAMP. In fast-test at tt the R phase stored code 0 with UNDER. ``lat``
+is now also held low by ``rstr``, so the latch rests in reset while the clock
+is stopped. ``rstr`` arrives about 1 ns after ``clk``, well inside the latch
+clock's slow delay, so no runt latch pulse is made when a ramp ends.
+
+Non-overlap gap of the ramp phases
+----------------------------------
+
+The first clock generator left 1.34 to 1.38 ns between a delayed phase falling
+and the opposite phase rising at ff_hot, against the 3 ns that the plan asks.
+Long-channel (6 um) feedback inverters gave 3.5 ns, but the stress run showed
+their outputs 2 V past both rails, because the long gate's gate-drain
+capacitance is larger than the node's load. The feedback now uses a minimum
+inverter into 120 fF of cap_cmim.
+
+Shifter standby current
+-----------------------
+
+Each ``rg_lshv`` drew 0.69 uA from VDDA with VDDD present, not the tens of nA
+its comment claimed, because the detector's two 0.15/20 PMOS pull-ups see
+2.1 V of gate drive. The ten shifters drew about 7 uA. One detector now serves
+all of them, and its comment gives its real current.
+
+Start-up branch, rerun
+----------------------
+
+With the start-up devices (xs1 to xs3) removed from a copy of ``rg_bias``,
+``signoff sim signoff/raven_gauge.toml startup --corner ss_cold`` printed an
+operating point of 0.361 uA (held there by the nodeset) and then
+ibias_pct of -4.4e-5 % to -1.5e-5 % after all four supply ramps, so the row
+fails as it must. The bench's absolute band on the operating point and its
+nodeset keep the zero-current solution from passing.
+
+Fast-test ramp not settled at the decision
+------------------------------------------
+
+In fast-test at tt the Z phase stored N0 = 1, although the ramp started 95 mV
+below VHOLD. Each fast step dumps sixteen Cs3 units (608 fC) onto the
+summing node, the ramp op-amp slews for about 30 ns, and VRAMP was still
+25 mV above its settled value, and above VHOLD, when the comparator decided
+at the next rising edge (``signoff sim signoff/raven_gauge.toml fasttest
+--corner tt --at cx=6e-12``, waveform of the first fast ramp). The ratio
+cancels most of it (cx_error_fF -18.5 at tt), but a trip that early sets
+UNDER on a good sensor at a corner where the ramp is slower. Raising the
+ramp op-amp's currents by 1.5 and 1.6 times (ntail 24, nout 64) cut
+stab_ramp's margin in the normal step from 91 to 30 degrees at tt, so that was
+not taken. This stays open.

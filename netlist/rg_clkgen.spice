@@ -4,7 +4,7 @@
 
 * stop the clock high while the ramp is held in reset
 * rstr changes only after a rising edge of clk, while clk is high, so the OR
-* passes no runt pulse at either end of a ramp. P1 and lat then stay high.
+* passes no runt pulse at either end of a ramp. P1 then stays high.
 xgate clkb clk rstr vdda vssa rg_clkgen_nor2 wn=1u wp=5u
 xclkg clkg clkb vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 
@@ -12,10 +12,15 @@ xclkg clkg clkb vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 xnor1 a1 clkb f2 vdda vssa rg_clkgen_nor2 wn=0.5u wp=2u
 xnor2 a2 clkg f1 vdda vssa rg_clkgen_nor2 wn=0.5u wp=2u
 
-* feedback delay, long channels for about 3 ns of gap behind the delayed phases
-xf1a f1a p1d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u lengthn=6u lengthp=6u
+* feedback delay, a weak inverter into 120 fF for about 3 ns of gap behind the
+* delayed phases
+* A long-channel inverter gave the same delay, but its gate-drain capacitance
+* pushed its output 2 V past the rails.
+xf1a f1a p1d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
+xcf1 f1a vssa cap_cmim w=9u l=9u
 xf1 f1 f1a vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
-xf2a f2a p2d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u lengthn=6u lengthp=6u
+xf2a f2a p2d vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
+xcf2 f2a vssa cap_cmim w=9u l=9u
 xf2 f2 f2a vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
 
 * phase drivers for 0.2 pF
@@ -48,8 +53,11 @@ xp2xdi p2xdi p2xdn vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 xp2xd p2xd p2xdi vdda vssa rg_clkgen_inv wn=6u wp=15u
 
 * latch clock, high once clk has been high for the slow delay
+* rstr holds it low while the clock is stopped, so the latch rests in reset.
+* rstr reaches here about 1 ns after clk, well inside the slow delay, so lat
+* makes no runt pulse when a ramp ends.
 xlats lats clkg vdda vssa rg_clkgen_slow
-xlatn latq clkb lats vdda vssa rg_clkgen_nor2 wn=1u wp=4u
+xlatn latq clkb lats rstr vdda vssa rg_clkgen_nor3 wn=1u wp=6u
 xlatb latb latq vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 xlat lat latb vdda vssa rg_clkgen_inv wn=2u wp=5u
 
@@ -67,6 +75,16 @@ xmna y a vssa vssa sg13_hv_nmos w={wn} l=0.6u
 xmnb y b vssa vssa sg13_hv_nmos w={wn} l=0.6u
 xmpa mid a vdda vdda sg13_hv_pmos w={wp} l=0.5u
 xmpb y b mid vdda sg13_hv_pmos w={wp} l=0.5u
+.ends
+
+* three-input NOR
+.subckt rg_clkgen_nor3 y a b c vdda vssa wn=1u wp=6u
+xmna y a vssa vssa sg13_hv_nmos w={wn} l=0.6u
+xmnb y b vssa vssa sg13_hv_nmos w={wn} l=0.6u
+xmnc y c vssa vssa sg13_hv_nmos w={wn} l=0.6u
+xmpa mida a vdda vdda sg13_hv_pmos w={wp} l=0.5u
+xmpb midb b mida vdda sg13_hv_pmos w={wp} l=0.5u
+xmpc y c midb vdda sg13_hv_pmos w={wp} l=0.5u
 .ends
 
 * two-input NAND

@@ -31,7 +31,7 @@ clat lat 0 50f
 
 .option method=gear reltol=1e-4
 .save v(clk) v(p1) v(p2) v(p1d) v(p2d) v(p1x) v(p2x) v(p1xd) v(p2xd) v(lat) i(vddc)
-.tran 0.05n 1.8u
+.tran 0.05n 1.8u uic
 
 * non-overlap in normal mode
 .meas tran gap_p1_p2 trig v(p1) val={vdd/2} fall=1 td=500n targ v(p2) val={vdd/2} rise=1 td=500n
