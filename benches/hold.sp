@@ -1,0 +1,147 @@
+hold: droop of the held gain-stage output over one ramp
+.include benches/host.inc
+.include netlist/rg_lshv.spice
+.param cx=7p
+.param tclk=125n
+.param thold=256u
+.param xphase=1
+
+* ARM starts at tarm, HOLD at thold0, the ramp at tramp0
+.param tarm={16*tclk}
+.param thold0={tarm+32*tclk}
+.param tramp0={thold0+2*tclk}
+
+* Sample VHOLD 0.9 cycles after a rising clock edge, where the clock has been
+* low for 50 ns and the latch and the staircase have settled.
+.param tsample={0.9*tclk}
+.param tfirst={thold0+tsample}
+.param tlast={tfirst+thold}
+.param tstop={tlast+10n}
+
+* The gmin of 1e-15 S matters here. ngspice's default of 1e-12 S puts 3 pA
+* across a junction at 3 V, against a budget of 7 pA into the summing node.
+.option gmin=1e-15
+
+* Loosen the project's reltol to 1e-3 and trtol to 40 for the 2,100 clock
+* cycles of this run. Against the project's settings, reltol 1e-3 with trtol
+* 20 moved the held value by 0.08 mV and the droop of a 5 us hold by 1 uV at
+* tt. Against trtol 20, trtol 40 moved the held value by 0.13 mV and the
+* droop of a 3 us hold by 2 uV at ff_hot.
+.option reltol=1e-3 trtol=40
+
+* supplies, VDDD first, started from zero
+vdda vdda 0 pwl(0 0 0.2u 0 1.2u {vdd})
+vddd vddd 0 pwl(0 0 0.5u {vddd})
+
+* host references and sensor
+xhost vcm vexl vexh vg0 vr0 vrsl vrsh 0 rg_host
+xsensor exc sense vdda 0 rg_sensor cx={cx}
+.ic v(vcm)=1.000 v(vexl)=0.500 v(vexh)=1.462 v(vg0)=0.445 v(vr0)=0.350 v(vrsl)=0.600 v(vrsh)=0.980
+
+* clock, rising edges at multiples of tclk
+vclk clk_s 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
+
+* one phase: idle to ARM 0, ARM 16, EXCITE 16, HOLD 2, then the ramp
+vrst1 rst1_s 0 pwl(0 {vddd} {tarm+13*tclk+1n} {vddd} {tarm+13*tclk+2n} 0 {thold0+tclk+1n} 0 {thold0+tclk+2n} {vddd})
+vrst2 rst2_s 0 pwl(0 {vddd} {tarm+14*tclk+1n} {vddd} {tarm+14*tclk+2n} 0)
+vsmp smp_s 0 pwl(0 {vddd} {thold0+1n} {vddd} {thold0+2n} 0)
+vdrv drv_s 0 pwl(0 0 {tarm+16*tclk+1n} 0 {tarm+16*tclk+2n} {vddd} {tramp0+1n} {vddd} {tramp0+2n} 0)
+vclr clr_s 0 pwl(0 {vddd} {tramp0+1n} {vddd} {tramp0+2n} 0)
+
+* phase select from ARM 0, X with xphase = 1, Z with xphase = 0
+vselx selx_s 0 pwl(0 0 {tarm+1n} 0 {tarm+2n} {xphase*vddd})
+vselr selr_s 0 dc 0
+vfast fast_s 0 dc 0
+
+* logic output buffers
+xbclk clk clk_s vddd 0 sg13g2_buf_1
+xbrst1 rst1 rst1_s vddd 0 sg13g2_buf_1
+xbrst2 rst2 rst2_s vddd 0 sg13g2_buf_1
+xbsmp smp smp_s vddd 0 sg13g2_buf_1
+xbdrv drv drv_s vddd 0 sg13g2_buf_1
+xbselr selr selr_s vddd 0 sg13g2_buf_1
+xbselx selx selx_s vddd 0 sg13g2_buf_1
+xbclr clr clr_s vddd 0 sg13g2_buf_1
+xbfast fastq fast_s vddd 0 sg13g2_buf_1
+
+* bias, the ramp's output on VDDA since the ramp is not in this bench
+xbias vdda 0 ib_ctov ib_gain vdda ib_comp rg_bias
+
+* level shifters as in rg_top
+xdetect absent vdda vddd 0 rg_lshv_detect
+xls_clk clk clk_h absent vdda vddd 0 rg_lshv1
+xls_rst1 rst1 rst1_h absent vdda vddd 0 rg_lshv1
+xls_rst2 rst2 rst2_h absent vdda vddd 0 rg_lshv1
+xls_smp smp smp_h smp_hb absent vdda vddd 0 rg_lshv
+xls_drv drv drv_h drv_hb absent vdda vddd 0 rg_lshv
+xls_selr selr selr_h selr_hb absent vdda vddd 0 rg_lshv
+xls_selx selx selx_h selx_hb absent vdda vddd 0 rg_lshv
+xls_clr clr clr_h absent vdda vddd 0 rg_lshv1
+xls_fast fastq fast_h absent vdda vddd 0 rg_lshv1
+
+* front end
+xcore sense exc vhold vcm vexl vexh vg0 rst1_h rst2_h smp_h smp_hb drv_h drv_hb selr_h selr_hb selx_h selx_hb
++ ib_ctov ib_gain vdda 0 rg_core
+
+* latch clock, its other outputs drive no ramp here
+xclk clk_h fast_h p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda 0 rg_clkgen
+
+* comparator on the held output
+xcomp stair vhold lat clr_h trip_h vdda 0 ib_comp rg_comp
+xwvhold vhold 0 cparasitic c=150f
+xwstair stair 0 cparasitic c=150f
+
+* Stand in for the ramp with a staircase of 0.95 mV a cycle from 0.35 V
+* through 1 kohm. Each step takes 1 ns, 2 ns after the clock falls, so every
+* decision sees count n in cycle n of the ramp.
+bstair stair_s 0 v={0.35 + 0.95m*(floor(max((time-tramp0-tclk/2-2n)/tclk, 0)) + min((max((time-tramp0-tclk/2-2n)/tclk, 0) - floor(max((time-tramp0-tclk/2-2n)/tclk, 0)))*tclk/1n, 1))}
+rstair stair_s stair 1k
+
+* Cf2 meter, a 1 V/us ramp on the output plate of a second array
+vmvh mvh 0 pwl(0 0 0.5u 0 1.5u 1)
+vms2 ms2 0 dc 0
+xmeter 0 0 0 0 0 ms2 mvh 0 rg_caparray
+
+.csparam tfirst_s={tfirst}
+.csparam tramp_s={tramp0+tsample}
+.csparam tlast_s={tlast}
+.csparam thold_s={thold}
+.csparam tclk_s={tclk}
+.csparam tstop_s={tstop}
+
+.control
+save v(vhold) v(stair) v(lat) v(trip_h) v(smp_h) v(xcore.s2) i(vms2)
+
+* run one phase and hold to the end of a ramp
+set stop_value = $&tstop_s
+tran 50n $stop_value uic
+rusage all
+let points = length(time)
+let points_a_cycle = points/(tstop_s/tclk_s)
+print points points_a_cycle
+
+* measure Cf2 from the plate current
+meas tran ics2 avg i(vms2) from=0.8u to=1.3u
+let cf2_pF = abs(ics2)/1e6*1e12
+print cf2_pF
+
+* sample VHOLD at the same point of a cycle
+set first_value = $&tfirst_s
+set ramp_value = $&tramp_s
+set last_value = $&tlast_s
+meas tran vheld find v(vhold) at=$first_value
+meas tran vramp0 find v(vhold) at=$ramp_value
+meas tran vend find v(vhold) at=$last_value
+let held_V = vheld
+let droop_mV = (vend - vheld)*1000
+let switch_step_mV = (vramp0 - vheld)*1000
+print held_V droop_mV switch_step_mV
+
+* Leakage into the summing node lowers VHOLD, taken from the ramp part alone
+let leak_pA = -(vend - vramp0)*cf2_pF*1e-12/(tlast_s - tramp_s)*1e12
+print leak_pA
+
+* trip of the comparator on the staircase
+meas tran t_trip when v(trip_h)=1.5 rise=1
+.endc
+.end
