@@ -4,7 +4,7 @@
 .include netlist/rg_top.spice
 .param tclk=125n
 
-* solver settings, held values within 0.07 mV of a reltol 1e-4 reference run
+* solver settings, held values within 0.04 mV of a reltol 1e-4 reference run
 .option reltol=1e-3 trtol=20 klu
 
 * supplies, VDDD first, started from zero

@@ -1,9 +1,9 @@
 rg_clkgen phases, gaps, latch clock and current
 
 * supplies, the clock generator has its own VDDA source
-vdda vdda 0 {vdd}
-vddc vddc 0 {vdd}
-vddd vddd 0 {vddd}
+vdda vdda 0 pwl(0 0 100n {vdd})
+vddc vddc 0 pwl(0 0 100n {vdd})
+vddd vddd 0 pwl(0 0 100n {vddd})
 
 * clock and fast-test enable through kit buffers and shifters
 vclk clksrc 0 pulse(0 {vddd} 20n 1n 1n 61.5n 125n)
