@@ -153,11 +153,11 @@ falls about 2.4 ns after its own phase, and the opposite phase rises 3.2 to
 ss_cold and ff_hot). ``lat`` rises a few ns after ``clk`` rises and falls
 with it, so the comparator decides while the ramp is still.
 
-The clock stops while ``rstr`` is high, that is outside RAMP: p1 and p1d stay
-high, so each Cs3 unit sits charged between VRSH and VR0, and ``lat`` stays
-low, so the comparator's latch rests in reset. ``rstr`` changes only after a
-rising edge of ``clk``, while ``clk`` is high, so the gate makes no runt
-phase at either end of a ramp.
+The ramp's phases stop while ``rstr`` is high, that is outside RAMP: p1 and
+p1d stay high, so each Cs3 unit sits charged between VRSH and VR0. ``rstr``
+changes only after a rising edge of ``clk``, while ``clk`` is high, so the
+gate makes no runt phase at either end of a ramp. ``lat`` keeps running,
+because the comparator stores its offset after every decision.
 
 The switch order needs both switches of one phase off before either switch of
 the other phase turns on, or VRSH and VRSL meet through a Cs3 plate. The

@@ -82,9 +82,9 @@ all`` record.
   ``rg_lshv1`` without the second driver. The whole circuit now has 389 MOS
   devices.
 - ``rg_clkgen`` stops its clock while ``rstr`` is high, that is outside RAMP.
-  Only the clock's level shifter and one gate then toggle in ARM, EXCITE and
-  HOLD, which also removes the comparator's kickback onto VHOLD while it
-  settles. The accuracy deck fell from 145,395 to 82,510 Newton iterations
+  Only the clock's level shifter, the latch clock and the comparator then
+  toggle in ARM, EXCITE and HOLD. With the latch clock also stopped, the
+  accuracy deck fell from 145,395 to 82,510 Newton iterations
   (24,361 to 18,133 time points) at the same settings.
 - Solver settings. The reference is gear with reltol 1e-4 and a 2 ns maximum
   step (225,526 iterations, 549 s on a loaded machine). Gear with reltol 1e-3,
@@ -110,10 +110,13 @@ Ramp clock stopped with the latch clock high
 The first stopped clock held ``clk`` high, and with it ``lat``. The
 comparator then kept the decision it had taken at the end of the previous
 ramp through ARM and EXCITE, and set the trip latch as soon as ``clr`` fell at
-the next RAMP. In fast-test at tt the R phase stored code 0 with UNDER. ``lat``
-is now also held low by ``rstr``, so the latch rests in reset while the clock
-is stopped. ``rstr`` arrives about 1 ns after ``clk``, well inside the latch
-clock's slow delay, so no runt latch pulse is made when a ramp ends.
+the next RAMP. In fast-test at tt the R phase stored code 0 with UNDER
+(``signoff sim signoff/raven_gauge.toml fasttest --corner tt --at
+cx=6e-12``). Holding ``lat`` low instead would leave the new comparator's
+input plates floating through ARM and EXCITE, because it stores its offset
+after each decision, so the first decision of a ramp would use a stale
+offset. ``lat`` therefore runs on the ungated clock, and only the ramp's
+phases stop.
 
 Non-overlap gap of the ramp phases
 ----------------------------------

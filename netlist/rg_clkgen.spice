@@ -2,9 +2,9 @@
 
 .subckt rg_clkgen clk fast rstr p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda vssa
 
-* stop the clock high while the ramp is held in reset
+* stop the ramp phases, p1 high, while the ramp is held in reset
 * rstr changes only after a rising edge of clk, while clk is high, so the OR
-* passes no runt pulse at either end of a ramp. P1 then stays high.
+* passes no runt pulse at either end of a ramp.
 xgate clkb clk rstr vdda vssa rg_clkgen_nor2 wn=1u wp=5u
 xclkg clkg clkb vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 
@@ -53,11 +53,11 @@ xp2xdi p2xdi p2xdn vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 xp2xd p2xd p2xdi vdda vssa rg_clkgen_inv wn=6u wp=15u
 
 * latch clock, high once clk has been high for the slow delay
-* rstr holds it low while the clock is stopped, so the latch rests in reset.
-* rstr reaches here about 1 ns after clk, well inside the slow delay, so lat
-* makes no runt pulse when a ramp ends.
-xlats lats clkg vdda vssa rg_clkgen_slow
-xlatn latq clkb lats rstr vdda vssa rg_clkgen_nor3 wn=1u wp=6u
+* It runs on the ungated clock, because the comparator stores its offset at
+* every decision and needs one before the first decision of a ramp.
+xclkr clkr clk vdda vssa rg_clkgen_inv wn=1u wp=2.5u
+xlats lats clk vdda vssa rg_clkgen_slow
+xlatn latq clkr lats vdda vssa rg_clkgen_nor2 wn=1u wp=4u
 xlatb latb latq vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 xlat lat latb vdda vssa rg_clkgen_inv wn=2u wp=5u
 
@@ -75,16 +75,6 @@ xmna y a vssa vssa sg13_hv_nmos w={wn} l=0.6u
 xmnb y b vssa vssa sg13_hv_nmos w={wn} l=0.6u
 xmpa mid a vdda vdda sg13_hv_pmos w={wp} l=0.5u
 xmpb y b mid vdda sg13_hv_pmos w={wp} l=0.5u
-.ends
-
-* three-input NOR
-.subckt rg_clkgen_nor3 y a b c vdda vssa wn=1u wp=6u
-xmna y a vssa vssa sg13_hv_nmos w={wn} l=0.6u
-xmnb y b vssa vssa sg13_hv_nmos w={wn} l=0.6u
-xmnc y c vssa vssa sg13_hv_nmos w={wn} l=0.6u
-xmpa mida a vdda vdda sg13_hv_pmos w={wp} l=0.5u
-xmpb midb b mida vdda sg13_hv_pmos w={wp} l=0.5u
-xmpc y c midb vdda sg13_hv_pmos w={wp} l=0.5u
 .ends
 
 * two-input NAND
