@@ -5,9 +5,7 @@ save i(vdda) i(vmpr) i(vmpo) v(done) v(xtop.vhold) v(xtop.vramp) v(xtop.smp_h) v
 + n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0 nr_10 nr_9 nr_8 nr_7 nr_6 nr_5 nr_4 nr_3 nr_2 nr_1 nr_0
 + nx_10 nx_9 nx_8 nx_7 nx_6 nx_5 nx_4 nx_3 nx_2 nx_1 nx_0 ovf0 ovfr ovfx und0 undr undx
 
-* tighten trtol so the ramp step stays within 0.04 % of a reltol 1e-4
-* reference run, and restore it where XSPICE lowers it for its A devices
-option trtol=10
+* restore trtol where XSPICE lowers it for its A devices
 set xtrtol=10
 
 * convert until DONE

@@ -4,10 +4,10 @@
 .include netlist/rg_top.spice
 .param tclk=125n
 
-* solver settings, held values within 0.04 mV of a reltol 1e-4 reference run
-* KLU is left out, because with it 5 of 16 mismatch samples of the accuracy
-* deck stopped with 'timestep too small' at the references.
-.option reltol=1e-3 trtol=20
+* solver settings, held values within 0.02 mV of a reltol 1e-4 reference run
+* Trtol 20 was as close, but 5 of 13 mismatch samples of the accuracy deck
+* stopped with 'timestep too small' a few ns after a clock edge.
+.option reltol=1e-3 trtol=10
 
 * supplies, VDDD first, started from zero
 vdda vdda 0 pwl(0 0 0.2u 0 1.2u {vdd})

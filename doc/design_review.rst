@@ -153,6 +153,56 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - at most 2 fF, printed after extraction
      - layout, not built yet
 
+Review of the first cut
+-----------------------
+
+The first cut was read again once it had landed. Each case below was found by a run, and the fix and the run that shows it follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - every whole-circuit bench stalled at 443 ns of power-up, where the sensor's dantenna steps its reverse current by 37 pA
+     - blocks every whole-circuit row
+     - the sensor's ESD junctions are drains of off HV MOS devices (the dpantenna also stopped a conversion, see the design notes)
+     - accuracy, conversion and fast-test benches run to their end in the sign-off run
+   * - 30
+     - 20 us of the accuracy deck took 1,411 s
+     - blocks conversion_typ and CI time
+     - shared fast-test switches, one VDDD-absent detector, single-output shifters, ramp phases stopped outside RAMP, accepted solver settings
+     - every whole-circuit bench prints ``rusage all``, points and points a cycle; figures in the design notes and the README
+   * - 31
+     - the stability benches copied the compensation and rebuilt the network
+     - the phase-margin rows could not move
+     - wrappers ``rg_ota_ctov``, ``rg_ota_gain``, ``rg_ota_ramp`` and switch groups shared by product and benches
+     - halving the C-to-V Miller capacitor in a copy moved phase_margin_ctov from 85.9 to 76.1 degrees at tt
+   * - 32
+     - comparator offset moved with input level by up to 8.2 mV
+     - risks accuracy_mismatch and error_model
+     - offset stored on two 0.1 pF input capacitors at every decision, with the preamplifier always at one level
+     - project row comp_offset_change, 10 seeds at each corner
+   * - 33
+     - rg_lshv drew 0.69 uA each, rg_clkgen left 1.34 ns of gap at ff_hot
+     - costs current and switch-order margin
+     - one shared detector; feedback inverter into 120 fF
+     - ``benches/unit/clkgen_phases.sp``: gaps of 3.3 to 3.4 ns at ff_hot and tt
+   * - 34
+     - fast-test Z phase stored N0 = 1 at tt
+     - risks UNDER in fast-test
+     - the cause is the ramp op-amp still slewing from the sixteen-unit step at the decision (VRAMP 25 mV above its settled value); not fixed yet
+     - fast-test waveform at tt, see the design notes
+   * - 35
+     - the conversion deck stopped at 320 us
+     - risks every case above 6.7 pF and OVF
+     - stop time from the longest conversion, 3 x 2085 cycles after START, with ``stop when`` DONE
+     - ``benches/conversion.sp``
+
 Second reading of the plan
 --------------------------
 
@@ -164,7 +214,7 @@ Second reading of the plan
    * - The 6 pF code fell below zero at wcs because the 0.25 pF unit simulated 2 fF high
      - The unit is now a 12.855 um square, 249.9 fF at tt and 274.7 fF at wcs (a 1 kHz AC run of one unit at tt, ss_cold and ff_hot). The code table and the M and N0 limits from simulated Cr and Coff at each corner are not yet recomputed.
    * - The start-up row could pass with the bias stuck at zero current
-     - The start-up bench starts its operating point from a nodeset at the running state and prints no figure outside an absolute current band. The run without the start-up branch is not yet recorded here.
+     - The start-up bench starts its operating point from a nodeset at the running state and prints no figure outside an absolute current band. With the start-up devices removed from a copy of rg_bias, ``signoff sim signoff/raven_gauge.toml startup --corner ss_cold`` gave ibias_pct of -4.4e-5 % after every supply ramp, so the row fails as it must.
    * - START was neither level nor edge
      - A synchronised rising edge of START begins a conversion and clears DONE, and DONE and the results hold until the next accepted edge. The logic testbench holds START high past DONE.
 
