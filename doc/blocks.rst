@@ -126,9 +126,13 @@ vssa       sup   analog ground
 rg_comp
 -------
 
-Preamplifier with a complementary input pair, latch and SR latch. The
-decision is taken at each rising edge of ``lat``. ``trip`` goes high at the
-first decision with inp above inn and stays high until ``clr``.
+Preamplifier with offset storage, latch and SR latch. The preamplifier sees
+the inputs through two 0.1 pF capacitors. The decision is taken at each
+rising edge of ``lat``. While ``lat`` is then high, the capacitors' preamplifier
+plates are reset to one bias level and the inp capacitor samples inn, so the
+NMOS pair always works at that level and its offset no longer follows the
+input level. ``trip`` goes high at the first decision with inp above inn and
+stays high until ``clr``.
 
 ========== ===== ===========================================
 Port       Dir   Use

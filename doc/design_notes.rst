@@ -86,23 +86,46 @@ all`` record.
   toggle in ARM, EXCITE and HOLD. With the latch clock also stopped, the
   accuracy deck fell from 145,395 to 82,510 Newton iterations
   (24,361 to 18,133 time points) at the same settings.
-- Solver settings. The reference is gear with reltol 1e-4 and a 2 ns maximum
-  step (225,526 iterations, 549 s on a loaded machine). Gear with reltol 1e-3,
-  trtol 20 and KLU at the same 2 ns step held VHOLD of Z, R and X within
-  +0.031, +0.034 and +0.032 mV of it, and is accepted (82,510 iterations,
-  229 s on the same loaded machine). The same settings with a 5 ns step held
-  Z 0.178 mV off, and reltol 5e-4 with 5 ns 0.164 mV off, so both were
-  rejected. A 3 ns step held every phase within 0.07 mV on the circuit before
-  the clock gate (139,442 against 145,395 iterations at 2 ns). Trap with
-  reltol 1e-3 held 0.57 mV off. Reltol 2e-3 and trtol 40 each stopped with
-  'timestep too small' near 9.2 us, where the C-to-V reset closes.
-- On a normal-mode conversion window (22 us, the Z ramp), a 5 ns step made
-  the ramp step 0.9409 mV against 0.9501 mV in the reference run (-0.97 %),
-  so the conversion keeps the short step too.
+- Solver settings. Each candidate was run against a reference run of the same
+  circuit at the project's setting (gear, reltol 1e-4, 2 ns maximum step) and
+  accepted only with VHOLD of Z, R and X within 0.1 mV of it (accuracy deck)
+  and the ramp step within 0.1 % over 100 ramp cycles (a 22 us window of the
+  conversion deck, the Z ramp).
+
+  ============================== ============================ ==============
+  Setting                        Against the reference        Verdict
+  ============================== ============================ ==============
+  reltol 1e-3, trtol 20, 2 ns    VHOLD +0.031 to +0.034 mV,   rejected
+                                 ramp step -0.74 %
+  reltol 1e-3, trtol 10, 2 ns    VHOLD +0.012 to +0.014 mV,   accepted for
+                                 ramp step -0.098 %           the accuracy
+                                                              deck
+  reltol 1e-3, trtol 10, 3 ns    ramp step +0.04 %, VHOLD of  accepted for
+                                 Z +0.02 mV                   conversions
+  reltol 1e-3, trtol 7, 2 ns     ramp step -0.38 %            rejected
+  reltol 5e-4, trtol 7, 2 ns     ramp step -0.06 %, 1.9 times accepted, not
+                                 the cost of trtol 20         used
+  reltol 1e-3, trtol 20, 5 ns    VHOLD of Z +0.18 mV, ramp    rejected
+                                 step -0.97 %
+  reltol 1e-3, trtol 10, 5 ns    ramp step -0.24 %            rejected
+  trap, reltol 1e-3              VHOLD +0.57 mV               rejected
+  reltol 2e-3, or trtol 40       stopped, 'timestep too       rejected
+                                 small' near 9.2 us
+  ============================== ============================ ==============
+
+  Gear order 3 (maxord) and itl4 30 changed nothing. Every comparison used
+  KLU. The VHOLD comparisons were made on the circuit with the ramp's and the
+  latch's clocks stopped, the ramp-step comparisons on the circuit before the
+  comparator's offset storage, and neither was repeated on the final circuit.
+  Trtol 20 stopped 5 of the first 13 mismatch samples of the accuracy deck
+  with 'timestep too small' a few ns after a clock edge, at the reference
+  pins, with KLU and without it. Trtol 10 ran through each of four such cases
+  retried on a shortened window, where trtol 20 stopped again, so the
+  benches use trtol 10 without KLU.
 
 XSPICE lowers trtol to 1 for any deck with an A device, so the conversion
-decks set ``xtrtol`` to 20 before the transient, the same as the accepted
-trtol.
+decks set ``xtrtol`` to 10 before the transient, the same as the accepted
+trtol. The measured cost of each bench is in the README.
 
 Ramp clock stopped with the latch clock high
 --------------------------------------------
@@ -160,3 +183,20 @@ UNDER on a good sensor at a corner where the ramp is slower. Raising the
 ramp op-amp's currents by 1.5 and 1.6 times (ntail 24, nout 64) cut
 stab_ramp's margin in the normal step from 91 to 30 degrees at tt, so that was
 not taken. This stays open.
+
+Whole-circuit runs stopped by 'timestep too small'
+--------------------------------------------------
+
+With the accepted settings (reltol 1e-3, trtol 10, 3 ns step, ``xtrtol``
+10), the normal-mode conversion at tt stopped with 'timestep too small' at
+12.8 us, node exc, 42 cycles into the Z ramp, after 102 clock cycles and
+209,050 Newton iterations (the CI run in a fresh clone, 313 s on a loaded
+machine). No code was stored, so conversion_typ and supply_current_typ have no
+figure. The accuracy deck ran all 31 of its runs to the end with the same
+settings, but a conversion has about 2,000 ramp cycles against its 24. In
+the same CI run the fast-test conversion at ss_cold with 7.0 pF stopped at
+31.3 us in the X phase, and the hold bench at ff_hot (reltol 1e-3, trtol 20)
+at 3.75 us, node vexl, in ARM, a few ns after a clock edge. The cause is not
+found yet. The next steps are a reference run of the same window
+at reltol 1e-4 to see whether the stop is numerical, and a look at the EXC
+pad's new PMOS junction, which is the last change on that node.

@@ -171,7 +171,7 @@ The first cut was read again once it had landed. Each case below was found by a 
      - every whole-circuit bench stalled at 443 ns of power-up, where the sensor's dantenna steps its reverse current by 37 pA
      - blocks every whole-circuit row
      - the sensor's ESD junctions are drains of off HV MOS devices (the dpantenna also stopped a conversion, see the design notes)
-     - accuracy, conversion and fast-test benches run to their end in the sign-off run
+     - the accuracy deck ran all 31 runs past power-up in the CI run; the conversion, one fast-test run and the hold bench then stopped later with 'timestep too small', which is still open (design notes)
    * - 30
      - 20 us of the accuracy deck took 1,411 s
      - blocks conversion_typ and CI time
