@@ -212,7 +212,7 @@ Second reading of the plan
    * - Case
      - Status
    * - The 6 pF code fell below zero at wcs because the 0.25 pF unit simulated 2 fF high
-     - The unit is now a 12.855 um square, 249.9 fF at tt and 274.7 fF at wcs (a 1 kHz AC run of one unit at tt, ss_cold and ff_hot). The code table and the M and N0 limits from simulated Cr and Coff at each corner are not yet recomputed.
+     - The unit is now a 12.855 um square, 249.9 fF at tt and 274.7 fF at wcs (a 1 kHz AC run of one unit at tt, ss_cold and ff_hot). In the CI run of the fast-test bench at ss_cold (cap wcs), Cr and Coff simulated 1.6479 and 6.0425 pF, and the 6.0 pF sensor stored N0 9, Nr 86 and Nx 7 fast counts without UNDER, within 0.35 fF. A normal-mode conversion at ss_cold, which gives M and N0 in normal counts, has not been run.
    * - The start-up row could pass with the bias stuck at zero current
      - The start-up bench starts its operating point from a nodeset at the running state and prints no figure outside an absolute current band. With the start-up devices removed from a copy of rg_bias, ``signoff sim signoff/raven_gauge.toml startup --corner ss_cold`` gave ibias_pct of -4.4e-5 % after every supply ramp, so the row fails as it must.
    * - START was neither level nor edge
