@@ -200,3 +200,15 @@ at 3.75 us, node vexl, in ARM, a few ns after a clock edge. The cause is not
 found yet. The next steps are a reference run of the same window
 at reltol 1e-4 to see whether the stop is numerical, and a look at the EXC
 pad's new PMOS junction, which is the last change on that node.
+
+Long-channel delays drive their outputs past the rails
+------------------------------------------------------
+
+``make stress`` (the four-phase deck at ff_hot, 3.6 V, every node saved)
+found 5.32 V across devices of ``rg_clkgen_slow``, the slow inverting delay
+of the latch clock and of the delayed phases. Its 3 um inverters have a
+gate-drain capacitance larger than the load on their outputs, so each input
+edge pushes the output up to 1.7 V past a rail, as the long feedback
+inverters did before. The thick-oxide devices are rated for 3.3 V. The fix is
+the one taken for the feedback delay, a minimum inverter into a cap_cmim
+load. It is not made yet.

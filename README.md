@@ -56,7 +56,7 @@ These miss the targets of 3 minutes for an accuracy run, 8 minutes for a fast-te
 | non-overlap gap, delayed phase to opposite phase | 3.28 to 3.44 ns at ff_hot, 3.41 to 3.57 ns at tt | `python3 scripts/unit_sim.py benches/unit/clkgen_phases.sp --corner ff_hot` (and tt) |
 | N0 at cap wcs (ss_cold), fast-test | N0 9, Nr 86, Nx 7 fast counts at 6.0 pF, Cr 1.6479 pF, Coff 6.0425 pF | fasttest bench, ss_cold |
 | N0 at tt, fast-test | 1 (see the design notes on the fast-test ramp's settling) | fasttest bench, tt |
-| largest VGS, VGD, VDS | not yet run on this circuit; the run before the feedback-inverter fix found 6.4 V across the long-channel inverter, which led to that fix | `make stress` |
+| largest VGS, VGD, VDS | HV 5.32 V (VDS and VGS, rg_clkgen's slow delay xlats), LV 1.57 V (rg_lslv), at ff_hot, 3.6 V, over four phases | `make stress` |
 
 ## Commands
 
