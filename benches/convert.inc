@@ -6,12 +6,12 @@ save i(vdda) i(vmpr) i(vmpo) v(done) v(xtop.vhold) v(xtop.vramp) v(xtop.smp_h) v
 + nx_10 nx_9 nx_8 nx_7 nx_6 nx_5 nx_4 nx_3 nx_2 nx_1 nx_0 ovf0 ovfr ovfx und0 undr undx
 
 * restore trtol where XSPICE lowers it for its A devices
-set xtrtol=10
+set xtrtol=7
 
 * convert until DONE
 set stop_value = $&tstop_s
 stop when v(done) > 0.6
-tran 3n $stop_value uic
+tran 2n $stop_value uic
 rusage all
 let points = length(time)
 let cycles = time[length(time) - 1]/125e-9

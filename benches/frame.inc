@@ -4,10 +4,14 @@
 .include netlist/rg_top.spice
 .param tclk=125n
 
-* solver settings, held values within 0.02 mV of a reltol 1e-4 reference run
-* Trtol 20 was as close, but 5 of 13 mismatch samples of the accuracy deck
-* stopped with 'timestep too small' a few ns after a clock edge.
-.option reltol=1e-3 trtol=10
+* solver settings: reltol 1e-3 with ngspice's trtol of 7 and a 2 ns step kept
+* VHOLD within 0.01 mV and the ramp step within 0.06 % of a reltol 1e-4 run
+* (design notes, whole-circuit run time)
+* Charge tolerance 1e-15 C. At ngspice's 1e-14 C the truncation test allows
+* more charge error than a small node's whole swing, so the step stays long
+* across internal edges, a Newton iterate can reach 1e7 V, the kit's PSP model
+* returns NaN there, and the run stops with 'timestep too small'.
+.option reltol=1e-3 trtol=7 chgtol=1e-15
 
 * supplies, VDDD first, started from zero
 vdda vdda 0 pwl(0 0 0.2u 0 1.2u {vdd})

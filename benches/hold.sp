@@ -21,11 +21,11 @@ hold: droop of the held gain-stage output over one ramp
 * across a junction at 3 V, against a budget of 7 pA into the summing node.
 .option gmin=1e-15
 
-* Loosen the project's reltol to 1e-3 with trtol 20 for the 2,100 clock
-* cycles of this run. Against the project's settings this moved the held value
-* by 0.08 mV and the droop of a 5 us hold by 1 uV at tt. Trtol 40 stopped
-* with 'timestep too small' on a clock edge at ff_hot.
-.option reltol=1e-3 trtol=20
+* The whole-circuit decks' settings, reltol 1e-3, trtol 7 and a charge
+* tolerance of 1e-15 C, for the 2,100 clock cycles of this run. At trtol 20
+* and ngspice's charge tolerance Newton iterates reached 1e10 V at a latch
+* edge, the model returned NaN, and the run stopped at 3.75 us.
+.option reltol=1e-3 trtol=7 chgtol=1e-15
 
 * supplies, VDDD first, started from zero
 vdda vdda 0 pwl(0 0 0.2u 0 1.2u {vdd})

@@ -152,9 +152,10 @@ rg_clkgen
 
 Non-overlapping phases from the 8 MHz clock in the VDDA domain. p1 lies
 inside the high half of ``clk`` and p2 inside the low half. A delayed phase
-falls about 2.4 ns after its own phase, and the opposite phase rises 3.2 to
-3.7 ns after that (unit bench ``benches/unit/clkgen_phases.sp`` at tt,
-ss_cold and ff_hot). ``lat`` rises a few ns after ``clk`` rises and falls
+falls 1.97 to 2.50 ns after its own phase, and the opposite phase rises 3.22
+to 4.37 ns after that (unit bench ``benches/unit/clkgen_phases.sp`` at
+ff_hot, tt and ss_cold). The slow delays are a minimum inverter into an
+80 fF cap_cmim, so no output is pushed past a rail. ``lat`` rises a few ns after ``clk`` rises and falls
 with it, so the comparator decides while the ramp is still.
 
 The ramp's phases stop while ``rstr`` is high, that is outside RAMP: p1 and

@@ -79,8 +79,9 @@ all`` record.
 - The fifteen fast-test Cs3 units share one set of four switches, fifteen
   unit switches wide, in place of sixty switches. One ``rg_lshv_detect``
   serves every shifter, and the six controls that need no complement use
-  ``rg_lshv1`` without the second driver. The whole circuit now has 389 MOS
-  devices.
+  ``rg_lshv1`` without the second driver. rg_top now has 364 MOS
+  devices (counted from its netlist; ``make stress`` counts 408 with the
+  bench's buffers).
 - ``rg_clkgen`` stops its clock while ``rstr`` is high, that is outside RAMP.
   Only the clock's level shifter, the latch clock and the comparator then
   toggle in ARM, EXCITE and HOLD. With the latch clock also stopped, the
@@ -123,9 +124,36 @@ all`` record.
   retried on a shortened window, where trtol 20 stopped again, so the
   benches use trtol 10 without KLU.
 
+With the charge tolerance of 1e-15 C (see 'Whole-circuit runs stopped by
+'timestep too small'' below) the settings were compared again, on the final
+circuit, against a reference run at reltol 1e-4, trtol 7, chgtol 1e-15 and a
+2 ns step. Reference: VHOLD of Z, R and X 0.446611, 1.601996 and 0.832636 V
+(accuracy deck at tt, 1,281 s, 800 time points a cycle); ramp step 0.948980 mV
+a cycle over the 100 cycles from 7.915 to 20.415 us of the conversion deck at
+tt (Z ramp, VRAMP sampled 40 ns after each falling clock edge, 1,727 s). The
+candidate runs shared the 8 cores with up to seven other runs.
+
+======================================== ============================ ============
+Setting (chgtol 1e-15 in each)           Against the reference        Verdict
+======================================== ============================ ============
+reltol 1e-3, trtol 10, 3 ns              VHOLD -0.031, -0.045,        rejected
+                                         -0.137 mV; step -0.079 %
+reltol 1e-3, trtol 10, 2 ns              VHOLD -0.001, +0.023,        rejected
+                                         -0.010 mV; step -0.103 %
+reltol 5e-4, trtol 10, 2 ns              VHOLD -0.008, +0.001,        accepted,
+                                         -0.012 mV; step -0.094 %     not used
+reltol 1e-3, trtol 7, 2 ns               VHOLD -0.008, +0.006,        accepted,
+                                         -0.010 mV; step -0.054 %     used
+======================================== ============================ ============
+
+The accepted setting cost 611 s on the accuracy deck and 859 s on the 22 us
+conversion window, against 470 s and 645 s for trtol 10 and 711 s and 958 s
+for reltol 5e-4. Every whole-circuit deck now runs at reltol 1e-3, trtol 7
+(ngspice's own), chgtol 1e-15 and a 2 ns step, with ``xtrtol`` 7; the hold
+bench keeps its 50 ns step.
+
 XSPICE lowers trtol to 1 for any deck with an A device, so the conversion
-decks set ``xtrtol`` to 10 before the transient, the same as the accepted
-trtol. The measured cost of each bench is in the README.
+decks set ``xtrtol`` to the accepted trtol before the transient. The measured cost of each bench is in the README.
 
 Ramp clock stopped with the latch clock high
 --------------------------------------------
@@ -196,10 +224,55 @@ figure. The accuracy deck ran all 31 of its runs to the end with the same
 settings, but a conversion has about 2,000 ramp cycles against its 24. In
 the same CI run the fast-test conversion at ss_cold with 7.0 pF stopped at
 31.3 us in the X phase, and the hold bench at ff_hot (reltol 1e-3, trtol 20)
-at 3.75 us, node vexl, in ARM, a few ns after a clock edge. The cause is not
-found yet. The next steps are a reference run of the same window
-at reltol 1e-4 to see whether the stop is numerical, and a look at the EXC
-pad's new PMOS junction, which is the last change on that node.
+at 3.75 us, node vexl, in ARM, a few ns after a clock edge. The cause was
+numerical, and the EXC pad was only the first node that ngspice named.
+
+How it was found. A scratch pass-through OSDI library in front of the kit's
+PSP model (outside the repository) reported every model evaluation with a
+terminal beyond 8 V or a NaN. In the hold bench at ff_hot the last steps
+before the stop were about 0.13 ns long, across the comparator's latch edge.
+There the Newton iterates of the latch and of the internal bulk nodes of its
+devices grew to 1e10 V within eight iterations, the model returned NaN, and
+from then on every retry started from that NaN solution: ngspice cuts the
+step by 8 and starts again from the last iterate, and the OSDI devices read
+it as it is. So the step fell to 6e-20 s and the run stopped; the named node
+(vexl, exc) is only the first node of the list. Over 103 cycles of the
+conversion deck (to 12.9 us) the same library counted 187 time points with
+an iterate past 8 V, the worst 2.5e9 V.
+
+Why the step was that long. ngspice's truncation test allows a charge error
+of trtol times the larger of reltol times the charge and chgtol. With
+ngspice's chgtol of 1e-14 C and trtol 10 that is 1e-13 C, more than the whole
+swing of a 10 fF node at 3.3 V, so the latch, the phase drivers and the
+shifters' internal nodes never limit the step.
+
+Fix. chgtol 1e-15 C in every whole-circuit deck. Counts over the same 103
+cycles of the conversion deck, one ngspice thread a run, four to seven runs
+at a time, each through the scratch library. Slow delay: L for the
+long-channel ``rg_clkgen_slow``, C for the 80 fF one with a minimum output
+inverter (before the output inverter was widened, see below).
+
+============================= ===== ================ ===================== ========
+Setting (reltol 1e-3, 3 ns)   Delay Accepted points  Points past 8 V       Verdict
+============================= ===== ================ ===================== ========
+trtol 10                      L     17,548, stopped  187, 2.5e9 V, NaN     rejected
+trtol 7                       L     21,031           54, worst 1.3e5 V     rejected
+trtol 20, chgtol 1e-15        L     19,773           221, worst 2.3e7 V    rejected
+trtol 10, chgtol 5e-15        L     21,082           134, worst 1.1e3 V    rejected
+trtol 10, chgtol 3e-15        L     23,879           56, worst 1.7e3 V     rejected
+trtol 10, chgtol 2e-15        L     26,228           0                     rejected
+trtol 10, chgtol 2e-15        C     26,398           24, worst 1.5e4 V     (same)
+trtol 7, chgtol 2e-15         C     31,114           0                     not used
+trtol 10, chgtol 1e-15        C     30,733           1, 8.4 V at power-up  taken   
+============================= ===== ================ ===================== ========
+
+chgtol 1e-15 was taken, and trtol went to 7 in the comparison with the
+reference run (whole-circuit run time, above). A smooth clock source without
+breakpoints (tanh of a sine) stopped with NaN at 1.06 us during power-up and
+was dropped. With the old charge tolerance the accuracy deck at tt also
+stopped, at 1.13 us, once ``rg_clkgen_slow`` changed, so the accuracy deck
+takes the same setting. The hold bench ran at trtol 20, which the table
+rejects, and now runs at trtol 10 with chgtol 1e-15.
 
 Long-channel delays drive their outputs past the rails
 ------------------------------------------------------
@@ -211,4 +284,14 @@ gate-drain capacitance larger than the load on their outputs, so each input
 edge pushes the output up to 1.7 V past a rail, as the long feedback
 inverters did before. The thick-oxide devices are rated for 3.3 V. The fix is
 the one taken for the feedback delay, a minimum inverter into a cap_cmim
-load. It is not made yet.
+load. The 80 fF
+version (minimum inverter into a 7.3 um cap_cmim, then a minimum inverter
+and a full-size output inverter) gives the delayed phases 1.97 to 2.50 ns
+and a non-overlap gap of 3.22 to 4.37 ns (unit bench at ff_hot, tt and
+ss_cold). With a minimum output inverter the 4 um NOR input that it drives
+still kicked its output to 4.47 V; with the full-size output ``make stress``
+finds at most 4.16 V on any device, on the shifters' VDDD-absent detector and
+the comparator's hold driver (xmc4), which stay open. The clock generator now
+draws 49.4 uA at tt, against 44.4 uA with the long-channel delay, from the
+slower edge at the 80 fF node.
+

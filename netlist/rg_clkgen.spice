@@ -85,12 +85,15 @@ xmpa y a vdda vdda sg13_hv_pmos w={wp} l=0.5u
 xmpb y b vdda vdda sg13_hv_pmos w={wp} l=0.5u
 .ends
 
-* slow inverting delay, long channels into a gate load
+* slow inverting delay, a minimum inverter into 80 fF, then two inverters to
+* restore the edge
+* Three 3 um inverters gave the same delay, but their gate-drain capacitance
+* drove their outputs up to 5.3 V at ff_hot, 3.6 V (make stress).
 .subckt rg_clkgen_slow y a vdda vssa
-xmn1 m a vssa vssa sg13_hv_nmos w=0.3u l=3u
-xmp1 m a vdda vdda sg13_hv_pmos w=0.6u l=3u
-xmn2 k m vssa vssa sg13_hv_nmos w=0.3u l=0.6u
-xmp2 k m vdda vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn3 y k vssa vssa sg13_hv_nmos w=0.3u l=3u
-xmp3 y k vdda vdda sg13_hv_pmos w=0.6u l=3u
+xm1 m a vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
+* 7.3 um square, 80 fF: about 2 ns with the 0.3/0.6 inverter at tt
+xcm m vssa cap_cmim w=7.3u l=7.3u
+xm2 k m vdda vssa rg_clkgen_inv wn=0.3u wp=0.6u
+* full-size output, so the 4 um NOR input that it drives cannot kick it past a rail
+xm3 y k vdda vssa rg_clkgen_inv wn=1u wp=2.5u
 .ends
