@@ -12,6 +12,11 @@
 * across internal edges, a Newton iterate can reach 1e7 V, the kit's PSP model
 * returns NaN there, and the run stops with 'timestep too small'.
 .option reltol=1e-3 trtol=7 chgtol=1e-15
+* KLU in place of ngspice's sparse solver: the same Newton iterations within
+* 0.1 % and 9 % less wall time; against the reltol 1e-4 reference run VHOLD
+* lies within 0.01 mV and the ramp step within 0.001 % (design notes,
+* whole-circuit run time).
+.option klu
 
 * supplies, VDDD first, started from zero
 vdda vdda 0 pwl(0 0 0.2u 0 1.2u {vdd})

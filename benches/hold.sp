@@ -21,11 +21,15 @@ hold: droop of the held gain-stage output over one ramp
 * across a junction at 3 V, against a budget of 7 pA into the summing node.
 .option gmin=1e-15
 
-* The whole-circuit decks' settings, reltol 1e-3, trtol 7 and a charge
-* tolerance of 1e-15 C, for the 2,100 clock cycles of this run. At trtol 20
-* and ngspice's charge tolerance Newton iterates reached 1e10 V at a latch
-* edge, the model returned NaN, and the run stopped at 3.75 us.
+* The whole-circuit decks' settings, reltol 1e-3, trtol 7, a charge
+* tolerance of 1e-15 C, KLU and a 2 ns step, for the 2,100 clock cycles of
+* this run. At trtol 20 and ngspice's charge tolerance Newton iterates reached
+* 1e10 V at a latch edge, the model returned NaN, and the run stopped at
+* 3.75 us. With a 50 ns step ngspice's smallest step (1e-11 of the largest)
+* is 5e-19 s, and at ff_hot the run stopped at the clock edge at 13.875 us
+* with a step of 6.25e-20 s; with the 2 ns step it runs past that edge.
 .option reltol=1e-3 trtol=7 chgtol=1e-15
+.option klu
 
 * supplies, VDDD first, started from zero
 vdda vdda 0 pwl(0 0 0.2u 0 1.2u {vdd})
@@ -112,7 +116,7 @@ save v(vhold) v(stair) v(lat) v(trip_h) v(smp_h) v(xcore.s2) i(vms2)
 
 * run one phase and hold to the end of a ramp
 set stop_value = $&tstop_s
-tran 50n $stop_value uic
+tran 2n $stop_value uic
 rusage all
 let points = length(time)
 let points_a_cycle = points/(tstop_s/tclk_s)

@@ -149,11 +149,60 @@ reltol 1e-3, trtol 7, 2 ns               VHOLD -0.008, +0.006,        accepted,
 The accepted setting cost 611 s on the accuracy deck and 859 s on the 22 us
 conversion window, against 470 s and 645 s for trtol 10 and 711 s and 958 s
 for reltol 5e-4. Every whole-circuit deck now runs at reltol 1e-3, trtol 7
-(ngspice's own), chgtol 1e-15 and a 2 ns step, with ``xtrtol`` 7; the hold
-bench keeps its 50 ns step.
+(ngspice's own), chgtol 1e-15 and a 2 ns step, with ``xtrtol`` 7. The hold
+bench kept a 50 ns step until it stopped at ff_hot (below).
 
 XSPICE lowers trtol to 1 for any deck with an A device, so the conversion
 decks set ``xtrtol`` to the accepted trtol before the transient. The measured cost of each bench is in the README.
+
+Run time on the final circuit. A conversion at 6.0 pF takes about 2,000 clock
+cycles, and the plan asks for it within 40 minutes, at most 60 on one thread.
+Three further settings were run on the first 20.5 us of the conversion deck at
+tt (164 cycles, the Z ramp from 7.9 us), each against the run at the accepted
+setting in the same batch of five to seven runs on the 8 cores, one thread
+each, and against the reference above.
+
+========================= =========== ================= ====== ============ ==========
+Setting (with the         Newton      Accepted and      Wall   Ramp step,   Verdict
+accepted one)             iterations  rejected points   time   vs reference
+========================= =========== ================= ====== ============ ==========
+accepted (sparse solver)  340,079     69,342 and 26,950 693 s  -0.054 %     (base)
+KLU                       339,814     69,365 and 26,893 632 s  -0.000 %     used
+vntol 1e-5, abstol 1e-10  324,148     69,304 and 26,996 660 s  -0.022 %     not used
+KLU, vntol, abstol        323,087     69,196 and 26,873 699 s  +0.009 %     not used
+10 ns largest step        331,245     64,092 and 27,441 664 s  +0.275 %     rejected
+.option trtol=10          340,079     the same as base  695 s  -0.054 %     no effect
+========================= =========== ================= ====== ============ ==========
+
+On the accuracy deck at tt KLU gave VHOLD of Z, R and X -0.010, +0.006 and
+-0.010 mV from the reference (549 s), and KLU with vntol and abstol +0.023,
++0.056 and -0.002 mV (557 s), both within the 0.1 mV of the test. The
+whole-circuit decks now use KLU. The larger vntol and abstol cut iterations by
+5 % but gave no lower wall time in their batch, so they are not used. The 10 ns
+step moves the ramp step by more than the 0.1 % allowed. ``.option trtol``
+changes nothing in these decks, since ``xtrtol`` sets it again for the A
+devices.
+
+In the ramp, 500 time points a cycle (wave of the base run, 8 to 20 us): 2 to
+3 in each quiet 5 ns, about 215 in the 15 ns after the rising clock edge and
+about 240 in the 15 ns after the falling one, where the clock's shifter, the
+phase generator with its delays and the comparator's latch switch in turn.
+Matrix load took 581 of the 693 s, that is the devices' model evaluation, so
+the cost scales with the PSP instances (about 400 with the bench's buffers) and
+with the points at the edges, and no solver setting tried reaches the 1.7 s a
+cycle that 60 minutes needs. At 3.9 s a cycle (KLU, loaded) a conversion takes
+about 2.1 hours, and it stays unmet: the conversion row and the mean supply
+current over a conversion are on the pending list with this figure.
+
+Hold bench stopped at ff_hot. At its 50 ns step the hold bench stopped at
+ff_hot with 'timestep too small' at 13.875 us, a rising clock edge, with a step
+of 6.25e-20 s at the buffer node xbclk.net1 (CI run of commit 3cc9e30,
+reproduced to 15 us: 523,382 iterations for 49,965 points, 538 s).
+ngspice's smallest step is 1e-11 of the largest, 5e-19 s at 50 ns. With the
+accepted 2 ns step the same run went past that edge to 15 us with 288,869
+iterations for 57,898 points (578 s), so the hold bench now takes the
+accepted step and KLU. At about 4.8 s a cycle on the loaded machine its 2,100
+cycles still take more than its 60 minutes, and the row stays pending.
 
 Ramp clock stopped with the latch clock high
 --------------------------------------------
@@ -291,7 +340,12 @@ and a non-overlap gap of 3.22 to 4.37 ns (unit bench at ff_hot, tt and
 ss_cold). With a minimum output inverter the 4 um NOR input that it drives
 still kicked its output to 4.47 V; with the full-size output ``make stress``
 finds at most 4.16 V on any device, on the shifters' VDDD-absent detector and
-the comparator's hold driver (xmc4), which stay open. The clock generator now
+the comparator's hold driver (xmc4), which stay open. In the same run the
+comparator's holdb dips to -0.52 V for about 0.3 ns at each falling edge of
+lat, in 155 of the 159 cycles: latd and az fall first and pull holdb down
+through the gate-drain capacitance of its 1 um-long driver xmc3 and of the az
+gate, before xmc3 pulls it up. A stronger xmc3 or a small load on holdb would
+end it; neither is made yet. The clock generator now
 draws 49.4 uA at tt, against 44.4 uA with the long-channel delay, from the
 slower edge at the 80 fF node.
 

@@ -171,7 +171,7 @@ The first cut was read again once it had landed. Each case below was found by a 
      - every whole-circuit bench stalled at 443 ns of power-up, where the sensor's dantenna steps its reverse current by 37 pA
      - blocks every whole-circuit row
      - the sensor's ESD junctions are drains of off HV MOS devices (the dpantenna also stopped a conversion, see the design notes)
-     - the accuracy deck ran all 31 runs past power-up in the CI run; the conversion, one fast-test run and the hold bench then stopped later with 'timestep too small', which is still open (design notes)
+     - the accuracy deck ran all 31 runs past power-up in the CI run; the later 'timestep too small' stops of the conversion, one fast-test run and the hold bench were Newton iterates that reached 1e10 V, where the kit's model returns NaN, fixed with a charge tolerance of 1e-15 C (design notes); the fast-test run at ss_cold, 7.0 pF, then reached DONE (``signoff sim signoff/raven_gauge.toml fasttest --corner ss_cold --at cx=7e-12``)
    * - 30
      - 20 us of the accuracy deck took 1,411 s
      - blocks conversion_typ and CI time
@@ -191,7 +191,7 @@ The first cut was read again once it had landed. Each case below was found by a 
      - rg_lshv drew 0.69 uA each, rg_clkgen left 1.34 ns of gap at ff_hot
      - costs current and switch-order margin
      - one shared detector; feedback inverter into 120 fF
-     - ``benches/unit/clkgen_phases.sp``: gaps of 3.3 to 3.4 ns at ff_hot and tt
+     - ``benches/unit/clkgen_phases.sp``: gaps of 3.22 to 3.26 ns at ff_hot, 3.36 to 3.39 ns at tt and 4.33 to 4.37 ns at ss_cold, with the slow delay as a minimum inverter into 80 fF
    * - 34
      - fast-test Z phase stored N0 = 1 at tt
      - risks UNDER in fast-test
