@@ -19,44 +19,44 @@ The analog runs on sg13_hv MOS from VDDA (2.7 to 3.6 V). The sequencer, the 11-b
 
 ## Results
 
-Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met stands in `signoff/pending` with its reason. Unless a row says otherwise, each figure comes from one run of `.ci/run` in a fresh clone of commit 3cc9e30, on 8 cores with eight ngspice runs at a time. The circuit of that commit is the one here; the benches since then add KLU and the hold bench's 2 ns step (design notes, whole-circuit run time). No figure is signed off. Every figure is from the schematic, since no block is drawn yet.
+Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met stands in `signoff/pending` with its reason. Unless a row says otherwise, each figure comes from one run of `.ci/run` in a fresh clone of commit 801f5ed, on 8 cores with eight ngspice runs at a time, which ended SIGNOFF OPEN in 102 minutes and 585 CPU-minutes. The circuit and the benches of that commit are the ones here. No figure is signed off. Every figure is from the schematic, since no block is drawn yet.
 
 | Row | Limit | Figure (schematic) | Made by |
 |---|---|---|---|
-| accuracy_typ | within 10 fF | -0.445 fF at tt (VHOLD 0.446603, 1.602002, 0.832626 V; Cr 1.4996 pF, Coff 5.4985 pF) | accuracy bench, tt |
-| accuracy_mismatch | within 30 fF | -6.745 fF worst (ss_cold sample 2); tt -5.107 to 2.281, ss_cold -6.745 to 3.627, ff_hot -1.615 to 1.641 | accuracy bench, 10 seeds at each corner |
-| conversion_typ | within 15 fF | no figure: the conversion does not reach DONE within the bench's 60 minutes (about 2,000 cycles at 3.9 to 4.9 s a cycle) | conversion bench, tt |
+| accuracy_typ | within 10 fF | -0.444 fF at tt (VHOLD 0.446601, 1.602002, 0.832626 V; Cr 1.4996 pF, Coff 5.4985 pF) | accuracy bench, tt |
+| accuracy_mismatch | within 30 fF | -6.742 fF worst (ss_cold sample 2); tt -5.108 to 2.289, ss_cold -6.742 to 3.622, ff_hot -1.615 to 1.642 | accuracy bench, 10 seeds at each corner |
+| conversion_typ | within 15 fF | no figure: the conversion did not reach DONE within the bench's 60 minutes | conversion bench, tt |
 | supply_current_typ | at most 200 uA | no figure, as above; 131.3 uA in fast-test at tt, 6.0 pF | fasttest bench, tt |
-| conversion_fast | within 80 fF | 23.55 fF worst (tt, 7.0 pF); tt 6.87 and 23.55, ss_cold 21.33 and 14.32, ff_hot 0.11 at 6.0 pF | fasttest bench, three corners, 6.0 and 7.0 pF |
+| conversion_fast | within 80 fF | 23.55 fF worst (tt, 7.0 pF); tt 6.87 and 23.55, ss_cold 21.33 and 14.32, ff_hot 0.11 and -8.88 at 6.0 and 7.0 pF | fasttest bench, three corners, 6.0 and 7.0 pF |
 | phase_margin_ctov | at least 55 degrees | 85.6 (worst, ff_hot) | stab_ctov |
 | phase_margin_gain | at least 55 degrees | 81.8 (worst, ss_cold) | stab_gain |
 | phase_margin_ramp | at least 55 degrees | 72.0 (worst, ff_hot, reset during a fast-test step) | stab_ramp |
-| bias_startup | 95 to 105 % | 100.0 at every corner and supply ramp from 1 us to 1 ms | startup, CI run of commit 1012ae9 |
-| hold_droop_hot | within 2 mV | no figure: at its 50 ns step the hold bench stopped with 'timestep too small' at 13.875 us; at the 2 ns step it now takes, its 2,100 cycles take longer than 60 minutes | hold bench, ff_hot |
-| comp_offset_change (the project's own) | at most 1 mV | 0.156 mV worst over 10 seeds at tt (the row names no corner, so it runs at tt) | comp_offset bench, CI run of commit 1012ae9 |
+| bias_startup | 95 to 105 % | 100.0 at every corner and supply ramp from 1 us to 1 ms | startup |
+| hold_droop_hot | within 2 mV | no figure: the hold bench did not end within its 60 minutes at the 2 ns step (at its old 50 ns step it stopped with 'timestep too small' at 13.875 us) | hold bench, ff_hot |
+| comp_offset_change (the project's own) | at most 1 mV | 0.219 mV worst over 10 seeds at tt (the row names no corner, so it runs at tt) | comp_offset bench, 10 seeds |
 
 The model, the logic bench as a signoff bench, the OpenROAD flow, the layout and the planted faults are not built yet.
 
 ### Run time
 
-Each whole-circuit bench prints its cost with `rusage all`. The accuracy and fast-test figures are from the CI run of commit 3cc9e30, eight runs sharing the 8 cores; the conversion and hold figures are from 20.5 us and 15 us windows of their decks with five to seven runs at a time (design notes, whole-circuit run time).
+Each whole-circuit bench prints its cost with `rusage all`. The accuracy and fast-test figures are from the same CI run, eight runs sharing the 8 cores, one thread each; the conversion and hold figures are from 20.5 us and 15 us windows of their decks with five to seven runs at a time (design notes, whole-circuit run time).
 
 | Bench | Clock cycles | Time points a cycle | Wall time | Target |
 |---|---|---|---|---|
-| accuracy (one of 31 runs) | 160 | 338 to 343 | 731 to 946 s | 3 minutes |
-| fasttest | 220 to 348 | about 430 | 1,270 to 1,878 s | 8 minutes |
+| accuracy (one of 31 runs) | 160 | 338 to 343 | 565 to 637 s | 3 minutes |
+| fasttest | 220 to 348 | 429 to 480 | 1,013 to 1,821 s | 8 minutes |
 | conversion, KLU | 164 of about 2,000 | 423 | 632 s, about 3.9 s a cycle | 40 minutes, at most 60 |
 | hold at ff_hot, 2 ns step | 120 of 2,100 | 482 | 578 s, about 4.8 s a cycle | 15 minutes |
 
-Every bench misses its target. A whole conversion would take about 2.1 hours on a loaded machine, and CI takes about 2 hours on 8 cores against the specification's aim of 30 minutes; both are on the pending list. The design notes list what was cut and what each solver setting gave against its reference run.
+Every whole-circuit bench misses its target. A whole conversion would take about 2.1 hours on a loaded machine, and CI takes 102 minutes on 8 cores against the specification's aim of 30 minutes; both are on the pending list. The design notes list what was cut and what each solver setting gave against its reference run.
 
 ### Other figures
 
 | Figure | Value | Made by |
 |---|---|---|
 | non-overlap gap, delayed phase to opposite phase | 3.22 to 3.26 ns at ff_hot, 3.36 to 3.39 ns at tt, 4.33 to 4.37 ns at ss_cold; delayed phases fall 1.97, 2.04 and 2.50 ns after their own phase | `python3 scripts/unit_sim.py benches/unit/clkgen_phases.sp --corner ff_hot` (and tt, ss_cold) |
-| N0 at cap wcs (ss_cold), fast-test | N0 9, Nr 86, Nx 7 fast counts at 6.0 pF, Cr 1.6479 pF, Coff 6.0425 pF | fasttest bench, ss_cold |
-| N0 at tt, fast-test | 1 (see the design notes on the fast-test ramp's settling) | fasttest bench, tt |
+| N0 at cap wcs (ss_cold), fast-test | N0 9, Nr 87, Nx 8 fast counts at 6.0 pF, Cr 1.6479 pF, Coff 6.0425 pF | fasttest bench, ss_cold, CI run of commit 801f5ed |
+| N0 at tt, fast-test | 1 (see the design notes on the fast-test ramp's settling) | fasttest bench, tt, CI run of commit 801f5ed |
 | largest VGS, VGD, VDS | HV 4.16 V (VDS, rg_lshv_detect's xmdet_pa) and 4.12 V (VGS, rg_comp's hold driver xmc4), LV 1.57 V (rg_lslv), at ff_hot, 3.6 V, over four phases | `make stress` |
 
 ## Commands
