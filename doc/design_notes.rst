@@ -194,6 +194,16 @@ cycle that 60 minutes needs. At 3.9 s a cycle (KLU, loaded) a conversion takes
 about 2.1 hours, and it stays unmet: the conversion row and the mean supply
 current over a conversion are on the pending list with this figure.
 
+The run folders of the CI run of commit 801f5ed (KLU, 2 ns) were then run
+whole, each on one ngspice thread, the two alone on the 8 cores. The hold bench
+at ff_hot ended after 7,948 s (132 minutes; 1,037,393 accepted and 416,902
+rejected points, 495 a cycle, 5,138,114 iterations) with a droop of
++1.592 mV over the ramp (VHOLD 2.194044 V, switching step +0.229 mV, Cf2
+0.9009 pF), inside the 2 mV of its row on the schematic. The conversion at tt
+had not reached DONE after 135 minutes, when it was stopped, so it gives no
+figure, and it misses the 60 minutes on one thread by more than a factor of
+two.
+
 Hold bench stopped at ff_hot. At its 50 ns step the hold bench stopped at
 ff_hot with 'timestep too small' at 13.875 us, a rising clock edge, with a step
 of 6.25e-20 s at the buffer node xbclk.net1 (CI run of commit 3cc9e30,

@@ -25,21 +25,21 @@ Every row of the specification is in `signoff/raven_gauge.toml` through its lock
 |---|---|---|---|
 | accuracy_typ | within 10 fF | -0.444 fF at tt (VHOLD 0.446601, 1.602002, 0.832626 V; Cr 1.4996 pF, Coff 5.4985 pF) | accuracy bench, tt |
 | accuracy_mismatch | within 30 fF | -6.742 fF worst (ss_cold sample 2); tt -5.108 to 2.289, ss_cold -6.742 to 3.622, ff_hot -1.615 to 1.642 | accuracy bench, 10 seeds at each corner |
-| conversion_typ | within 15 fF | no figure: the conversion did not reach DONE within the bench's 60 minutes | conversion bench, tt |
+| conversion_typ | within 15 fF | no figure: the conversion did not reach DONE within the bench's 60 minutes, nor within 135 minutes run whole on one thread outside CI | conversion bench, tt |
 | supply_current_typ | at most 200 uA | no figure, as above; 131.3 uA in fast-test at tt, 6.0 pF | fasttest bench, tt |
 | conversion_fast | within 80 fF | 23.55 fF worst (tt, 7.0 pF); tt 6.87 and 23.55, ss_cold 21.33 and 14.32, ff_hot 0.11 and -8.88 at 6.0 and 7.0 pF | fasttest bench, three corners, 6.0 and 7.0 pF |
 | phase_margin_ctov | at least 55 degrees | 85.6 (worst, ff_hot) | stab_ctov |
 | phase_margin_gain | at least 55 degrees | 81.8 (worst, ss_cold) | stab_gain |
 | phase_margin_ramp | at least 55 degrees | 72.0 (worst, ff_hot, reset during a fast-test step) | stab_ramp |
 | bias_startup | 95 to 105 % | 100.0 at every corner and supply ramp from 1 us to 1 ms | startup |
-| hold_droop_hot | within 2 mV | no figure: the hold bench did not end within its 60 minutes at the 2 ns step (at its old 50 ns step it stopped with 'timestep too small' at 13.875 us) | hold bench, ff_hot |
+| hold_droop_hot | within 2 mV | +1.592 mV at ff_hot, from the whole hold bench run outside CI on one thread (132 minutes); in CI it does not end within its 60 minutes | hold bench, ff_hot, the run folder of the CI run of commit 801f5ed run whole |
 | comp_offset_change (the project's own) | at most 1 mV | 0.219 mV worst over 10 seeds at tt (the row names no corner, so it runs at tt) | comp_offset bench, 10 seeds |
 
 The model, the logic bench as a signoff bench, the OpenROAD flow, the layout and the planted faults are not built yet.
 
 ### Run time
 
-Each whole-circuit bench prints its cost with `rusage all`. The accuracy and fast-test figures are from the same CI run, eight runs sharing the 8 cores, one thread each; the conversion and hold figures are from 20.5 us and 15 us windows of their decks with five to seven runs at a time (design notes, whole-circuit run time).
+Each whole-circuit bench prints its cost with `rusage all`. The accuracy and fast-test figures are from the same CI run, eight runs sharing the 8 cores, one thread each; the conversion and hold figures are from 20.5 us and 15 us windows of their decks with five to seven runs at a time, and from whole runs of that CI run's run folders, two at a time (design notes, whole-circuit run time).
 
 | Bench | Clock cycles | Time points a cycle | Wall time | Target |
 |---|---|---|---|---|
@@ -47,6 +47,8 @@ Each whole-circuit bench prints its cost with `rusage all`. The accuracy and fas
 | fasttest | 220 to 348 | 429 to 480 | 1,013 to 1,821 s | 8 minutes |
 | conversion, KLU | 164 of about 2,000 | 423 | 632 s, about 3.9 s a cycle | 40 minutes, at most 60 |
 | hold at ff_hot, 2 ns step | 120 of 2,100 | 482 | 578 s, about 4.8 s a cycle | 15 minutes |
+| hold at ff_hot, whole, two runs on 8 cores | 2,100 | 495 | 7,948 s | 15 minutes |
+| conversion at tt, whole, two runs on 8 cores | about 2,000 | not reached | no DONE after 135 minutes | 40 minutes, at most 60 |
 
 Every whole-circuit bench misses its target. A whole conversion would take about 2.1 hours on a loaded machine, and CI takes 102 minutes on 8 cores against the specification's aim of 30 minutes; both are on the pending list. The design notes list what was cut and what each solver setting gave against its reference run.
 
