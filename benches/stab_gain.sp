@@ -88,5 +88,8 @@ let pm_deg = vecmin(margins)
 print pm_deg
 let points = length(frequency)
 print points
+
+* run cost of the operating points and sweeps above
+rusage all
 .endc
 .end

@@ -50,5 +50,8 @@ else
     print ibias_pct
   end
 end
+
+* run cost of the operating points and sweeps above
+rusage all
 .endc
 .end
