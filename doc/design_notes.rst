@@ -190,9 +190,10 @@ phase generator with its delays and the comparator's latch switch in turn.
 Matrix load took 581 of the 693 s, that is the devices' model evaluation, so
 the cost scales with the PSP instances (about 400 with the bench's buffers) and
 with the points at the edges, and no solver setting tried reaches the 1.7 s a
-cycle that 60 minutes needs. At 3.9 s a cycle (KLU, loaded) a conversion takes
-about 2.1 hours, and it stays unmet: the conversion row and the mean supply
-current over a conversion are on the pending list with this figure.
+cycle that 60 minutes needs. At 3.9 s a cycle (KLU, loaded) a conversion of
+about 2,000 cycles would take about 2.1 hours, an estimate from the window and
+not a run; it stays unmet: the conversion row and the mean supply current over
+a conversion are on the pending list with this figure.
 
 The run folders of the CI run of commit 801f5ed (KLU, 2 ns) were then run
 whole, each on one ngspice thread, the two alone on the 8 cores. The hold bench
@@ -331,7 +332,7 @@ breakpoints (tanh of a sine) stopped with NaN at 1.06 us during power-up and
 was dropped. With the old charge tolerance the accuracy deck at tt also
 stopped, at 1.13 us, once ``rg_clkgen_slow`` changed, so the accuracy deck
 takes the same setting. The hold bench ran at trtol 20, which the table
-rejects, and now runs at trtol 10 with chgtol 1e-15.
+rejects, and now runs at the whole-circuit setting, trtol 7 with chgtol 1e-15.
 
 Long-channel delays drive their outputs past the rails
 ------------------------------------------------------

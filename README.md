@@ -50,7 +50,7 @@ Each whole-circuit bench prints its cost with `rusage all`. The accuracy and fas
 | hold at ff_hot, whole, two runs on 8 cores | 2,100 | 495 | 7,948 s | 15 minutes |
 | conversion at tt, whole, two runs on 8 cores | about 2,000 | not reached | no DONE after 135 minutes | 40 minutes, at most 60 |
 
-Every whole-circuit bench misses its target. A whole conversion would take about 2.1 hours on a loaded machine, and CI takes 102 minutes on 8 cores against the specification's aim of 30 minutes; both are on the pending list. The design notes list what was cut and what each solver setting gave against its reference run.
+Every whole-circuit bench misses its target. From the window's 3.9 s a cycle, a whole conversion of about 2,000 cycles would take about 2.1 hours on a loaded machine (an estimate; the whole run on one thread had no DONE after 135 minutes), and CI takes 102 minutes on 8 cores against the specification's aim of 30 minutes; both are on the pending list. The design notes list what was cut and what each solver setting gave against its reference run.
 
 ### Other figures
 
