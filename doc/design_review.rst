@@ -171,11 +171,11 @@ The first cut was read again once it had landed. Each case below was found by a 
      - every whole-circuit bench stalled at 443 ns of power-up, where the sensor's dantenna steps its reverse current by 37 pA
      - blocks every whole-circuit row
      - the sensor's ESD junctions are drains of off HV MOS devices (the dpantenna also stopped a conversion, see the design notes)
-     - the accuracy deck ran all 31 runs past power-up in the CI run; the later 'timestep too small' stops of the conversion, one fast-test run and the hold bench were Newton iterates that reached 1e10 V, where the kit's model returns NaN, fixed with a charge tolerance of 1e-15 C (design notes); the fast-test run at ss_cold, 7.0 pF, then reached DONE (``signoff sim signoff/raven_gauge.toml fasttest --corner ss_cold --at cx=7e-12``)
+     - the accuracy deck ran all 31 runs past power-up in the CI run; the later 'timestep too small' stops of the conversion, one fast-test run and the hold bench were Newton iterates that reached 1e10 V, where the kit's model returns NaN, fixed with a charge tolerance of 1e-15 C (design notes); the fast-test run at ss_cold, 7.0 pF, then reached DONE (``signoff sim signoff/raven_gauge.toml fasttest --corner ss_cold --at cx=7e-12``); the hold bench at ff_hot then stopped at 13.875 us at its 50 ns step and, at the accepted 2 ns step, ran whole outside CI in 132 minutes (design notes)
    * - 30
      - 20 us of the accuracy deck took 1,411 s
      - blocks conversion_typ and CI time
-     - shared fast-test switches, one VDDD-absent detector, single-output shifters, ramp phases stopped outside RAMP, accepted solver settings
+     - shared fast-test switches, one VDDD-absent detector, single-output shifters, ramp phases stopped outside RAMP, accepted solver settings, KLU; still open: a conversion had no DONE after 135 minutes on one thread
      - every whole-circuit bench prints ``rusage all``, points and points a cycle; figures in the design notes and the README
    * - 31
      - the stability benches copied the compensation and rebuilt the network
