@@ -25,7 +25,8 @@ vi4 b4 a4 dc 0 ac 1
 ii4 0 a4 dc 0 ac 0
 
 * Start the operating point at the running state, and give the nodes between
-* open switches a DC path (1 Tohm, far below every AC impedance here).
+* open switches a DC path (1 Tohm, far above every AC impedance here, so it
+* loads none of the loops).
 .option rshunt=1e12
 .nodeset v(xexc6.xbias.ng)=0.7 v(xexc6.xbias.pg)=2 v(xexc7.xbias.ng)=0.7 v(xexc7.xbias.pg)=2
 .nodeset v(xarm.xbias.ng)=0.7 v(xarm.xbias.pg)=2 v(xhold.xbias.ng)=0.7 v(xhold.xbias.pg)=2

@@ -22,7 +22,8 @@ vi3 b3 a3 dc 0 ac 1
 ii3 0 a3 dc 0 ac 0
 
 * Start the operating point at the running state, and give the nodes between
-* open switches a DC path (1 Tohm, far below every AC impedance here).
+* open switches a DC path (1 Tohm, far above every AC impedance here, so it
+* loads none of the loops).
 .option rshunt=1e12
 .nodeset v(xexc.xbias.ng)=0.7 v(xexc.xbias.pg)=2 v(xarm.xbias.ng)=0.7 v(xarm.xbias.pg)=2
 .nodeset v(xhold.xbias.ng)=0.7 v(xhold.xbias.pg)=2

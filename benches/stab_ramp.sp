@@ -72,7 +72,8 @@ vi5 b5 a5 dc 0 ac 1
 ii5 0 a5 dc 0 ac 0
 
 * Start the operating point at the running state, and give the nodes between
-* open switches a DC path (1 Tohm, far below every AC impedance here).
+* open switches a DC path (1 Tohm, far above every AC impedance here, so it
+* loads none of the loops).
 .option rshunt=1e12
 .nodeset v(xstep.xbias.ng)=0.7 v(xstep.xbias.pg)=2 v(xfast.xbias.ng)=0.7 v(xfast.xbias.pg)=2
 .nodeset v(xhold.xbias.ng)=0.7 v(xhold.xbias.pg)=2 v(xrst.xbias.ng)=0.7 v(xrst.xbias.pg)=2
