@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables convert test pytest signoff clean stress
+.PHONY: all tables convert test pytest signoff clean stress flow
 
 all: cosim tables
 
@@ -17,6 +17,10 @@ tables:
 # one conversion at tt on the default 6.0 pF sensor
 convert: cosim
 	signoff sim signoff/raven_gauge.toml conversion --corner tt --samples 0
+
+# logic from RTL to a checked layout, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 pytest: cosim
 	$(PYTHON) -m pytest -v tests

@@ -175,9 +175,14 @@ switch edges of each phase, and reads all three results through the read
 port. Its cases are a normal conversion, trips 0.3 ns either side of a clock
 edge, OVF in both modes, the last fast count, a trip at the first decision,
 a trip stuck high, START pulsed while busy, START held past DONE, FAST
-toggled in a conversion, and a reset in the RAMP of phase R. A reset test
-counts the output bits that are X or Z in reset and after it, and fails on
-any.
+toggled in a conversion, and a reset in the RAMP of phase R. It also counts
+the output bits that are X or Z in reset and after it.
+
+The signoff bench ``logic`` (``benches/logic.py``) runs the same testbench in
+Icarus and prints that count as ``logic.reset_unknowns``, which the
+logic_reset row holds at zero. Its second figure, ``logic.failures``, will
+come from the self-checking bench around the real-number model, which is
+not built yet, so the logic_bench row is on the pending list.
 
 ``benches/unit/cosim_smoke.sp`` runs one fast-test conversion in ngspice with
 a bench ramp and comparator and prints ``n0``, ``nr`` and ``nx``
@@ -186,3 +191,39 @@ a bench ramp and comparator and prints ``n0``, ``nr`` and ``nx``
 .. code-block:: sh
 
    python3 scripts/unit_sim.py benches/unit/cosim_smoke.sp --corner tt
+
+Layout
+------
+
+``make flow`` takes the logic through the stock OpenROAD flow on
+sg13g2_stdcell (``flow/run.py`` with ``flow/config.mk`` and
+``flow/constraint.sdc``) and checks the final GDS with the PDK's KLayout DRC
+deck, antenna rules included. Results go to ``build/flow``. The signoff bench
+``flow`` (``benches/flow.py``) runs it, counts the router's and the DRC deck's
+violations, and times the routed design with its extracted parasitics in
+OpenSTA at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) corner, one
+corner loaded at a time, with a 5 % derate (early 0.95, late 1.05).
+
+The clock is 8 MHz. Every input has 20 ns of input delay from a
+sg13g2_buf_2 driver, and every output 10 ns of output delay into 10 fF. The
+global density rules of the DRC deck (AFil.g, GFil.g, M1.j to M5.j) are left
+out, because they hold for the filled die inside its seal ring and the PDK's
+filler does not run on a lone block.
+
+The flow leaves a 160 by 160 um die with a 120 by 120 um core, as the power
+ring needs, and the figures below (``signoff sim signoff/raven_gauge.toml flow
+--corner tt``, 152 s on two cores).
+
+=========================== =================================================
+Figure                      Value
+=========================== =================================================
+Cells                       501 (79 flip-flops), 7,853 um2, 56 % of the core
+Router and DRC violations   0
+Worst setup slack           93.47 ns, slow corner
+Worst hold slack            0.085 ns, fast corner
+=========================== =================================================
+
+The flow repairs hold 50 ps past zero (HOLD_SLACK_MARGIN), which leaves
+85 ps with the derate. The clock tree places a buffer every 50 um
+(CTS_BUF_DISTANCE), because Liberty's fanout limit of 8 also binds the clock
+root.

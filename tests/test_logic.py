@@ -1,45 +1,22 @@
 """Raven-Gauge logic testbench in Icarus"""
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / name for name in ("rg_logic.sv", "rg_sequencer.sv", "rg_counter.sv", "rg_results.sv")]
-BENCH = ROOT / "tests/cases/rg_logic_tb.sv"
-BUILD = ROOT / "build/logic"
+from rgauge import logic
 
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
+BUILD = pathlib.Path(__file__).resolve().parent.parent / "build/logic"
 
 
 @pytest.fixture(scope="module")
 def log():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    image = BUILD / "rg_logic_tb.vvp"
-
-    # compile the testbench and the product RTL
-    print(f"compiling {BENCH.name} with iverilog", flush=True)
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(BENCH), *map(str, RTL)],
-                              capture_output=True, text=True, timeout=300)
-    if compiled.returncode != 0:
-        pytest.fail(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
-
-    # run it
-    print("running with vvp", flush=True)
-    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                            timeout=600, cwd=BUILD)
-    (BUILD / "rg_logic_tb.log").write_text(result.stdout + result.stderr)
-    print(result.stdout)
-    if result.returncode != 0:
-        pytest.fail(f"vvp exited with {result.returncode}:\n{result.stderr}")
-    return result.stdout
+    try:
+        text = logic.run_testbench(BUILD)
+    except logic.TestbenchError as error:
+        pytest.fail(str(error))
+    print(text)
+    return text
 
 
 def test_testbench_passes(log):
@@ -52,7 +29,27 @@ def test_testbench_passes(log):
     assert passed > 0
 
 
-def test_reset_leaves_no_unknown_output(log):
-    counts = re.findall(r"^reset: (\d+) unknown output bits", log, re.MULTILINE)
-    assert len(counts) == 2, "reset counts missing from the testbench output"
-    assert all(int(count) == 0 for count in counts), f"unknown output bits after reset: {counts}"
+def test_reset_count_adds_both_moments():
+    text = "PASS a\nreset: 2 unknown output bits in reset\nreset: 3 unknown output bits after release\n"
+    assert logic.reset_unknowns(text) == 5
+
+
+def test_reset_count_takes_either_order():
+    text = "reset: 0 unknown output bits after release\nreset: 7 unknown output bits in reset\n"
+    assert logic.reset_unknowns(text) == 7
+
+
+def test_missing_reset_count_fails():
+    with pytest.raises(ValueError):
+        logic.reset_unknowns("reset: 0 unknown output bits in reset\n")
+
+
+def test_garbled_reset_count_fails():
+    with pytest.raises(ValueError):
+        logic.reset_unknowns("reset: x unknown output bits in reset\nreset: 0 unknown output bits after release\n")
+
+
+def test_repeated_reset_count_fails():
+    text = "reset: 0 unknown output bits in reset\n" * 2 + "reset: 0 unknown output bits after release\n"
+    with pytest.raises(ValueError):
+        logic.reset_unknowns(text)
