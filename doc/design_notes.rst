@@ -201,9 +201,70 @@ at ff_hot ended after 7,948 s (132 minutes; 1,037,393 accepted and 416,902
 rejected points, 495 a cycle, 5,138,114 iterations) with a droop of
 +1.592 mV over the ramp (VHOLD 2.194044 V, switching step +0.229 mV, Cf2
 0.9009 pF), inside the 2 mV of its row on the schematic. The conversion at tt
-had not reached DONE after 135 minutes, when it was stopped, so it gives no
-figure, and it misses the 60 minutes on one thread by more than a factor of
-two.
+had not reached DONE after 135 minutes, when it was stopped.
+
+The conversion's run folder of a later CI run (commit 34f180c, the same deck)
+was then run whole on one thread, with up to two other runs on the 8 cores.
+It reached DONE at 258.9 us after 8,366 s (139 minutes; 2,072 clock cycles,
+1,009,220 accepted and 399,629 rejected points, 487 a cycle, 4,992,035
+iterations, 7,255 s of matrix load), 4.0 s a cycle. It stored N0 102,
+Nr 1320 and Nx 512, and with Cr 1.4996 pF and Coff 5.4985 pF gave
+Cx 6.00332 pF, an error of +3.32 fF, inside the 15 fF of the conversion
+row, and a mean VDDA current of 134.1 uA over the conversion. It misses the
+60 minutes on one thread by more than a factor of two.
+
+Where a ramp cycle goes. The conversion deck at tt was run to 9.5 us with
+every node saved (one thread, alone on the machine: 25,312 accepted and 9,135
+rejected points, 120,712 iterations, 201 s, of which 172 s matrix load). Over
+the twelve ramp cycles from 8.0 to 9.5 us it took 502 points a cycle. For each
+step the node that moved most was taken as the one that set it: nodes of
+rg_clkgen (with its outputs p1, p2, p1d, p2d and lat) for 55 % of the steps,
+rg_comp for 28 %, the clock's level shifter (with clk_h) for 11 % and
+rg_ramp for 5 %. After
+the falling clock edge the steps stay between 10 and 60 ps for about 4 ns
+while the shifter, lat, the phases, the comparator's reset chain and its
+latch switch one after another, each edge taking 10 to 20 points, and the
+delayed phases and the non-overlap feedback add further groups at 6 and 8 ns.
+The rising edge is alike. The step only grows back to 2 ns once the last of
+these gates has settled, about 15 ns after each edge. So the cost is set by
+the number of gate edges in series after each clock edge, times the 415 PSP
+devices evaluated at every iteration (the OSDI interface evaluates every
+device at every iteration, with no bypass of quiet ones). ``.option
+newtrunc`` gave the same counts to the point as the default on a 0.3 us run,
+as this ngspice build has no voltage-based truncation test.
+
+Hold bench with the ramp phases stopped. The hold bench has no rg_ramp, so
+rg_clkgen's ramp phases drive no load there. With its rstr input tied to
+VDDA, as outside RAMP, a 15 us window at ff_hot took 266 s against 437 s
+(36,403 against 57,899 points, three runs on the 8 cores), which scales to
+about 81 minutes for the whole bench, still above its 60. VHOLD at the first
+sample moved by +0.073 mV, and its rise over the next 64 cycles by -0.04 mV,
+because the clock's level shifter then drives a different load and the latch
+edge moves. The bench keeps the product's state in RAMP.
+
+Attempts at the conversion time, each recorded above:
+
+#. Cuts that leave the circuit as it is: the fast-test units' shared
+   switches, one VDDA-absent detector, one-output shifters, and the ramp and
+   latch clocks stopped outside RAMP (accuracy deck 145,395 to 82,510
+   iterations).
+#. Solver settings against the reltol 1e-4 reference: reltol 1e-3 with
+   trtol 7 and chgtol 1e-15 accepted; trtol 10 and 20, a 3, 5 and 10 ns
+   largest step, and trap rejected.
+#. KLU (9 % less wall time, taken); vntol and abstol (no gain); newtrunc
+   (no effect in this build).
+#. The cost per cycle traced to the gate edges in series after each clock
+   edge, above. A conversion within 60 minutes needs 1.7 s a cycle against
+   the 4.0 s of the whole run, and no setting that passes the reference
+   comparison comes near. Fewer gates in series in rg_clkgen and rg_comp
+   would change the clock generator and the comparator, which the design
+   review would have to see first; the conversion row and the mean supply
+   current therefore stay pending with the whole run's figure. Outside RAMP
+   the latch clock still runs on the ungated clock (see 'Ramp clock stopped
+   with the latch clock high' below), so the comparator, the clock's shifter
+   and the latch-clock path set the cost of the accuracy deck and of the
+   fronts of each phase; stopping the latch clock until HOLD would be a change
+   to rg_clkgen of the same kind, not made.
 
 Hold bench stopped at ff_hot. At its 50 ns step the hold bench stopped at
 ff_hot with 'timestep too small' at 13.875 us, a rising clock edge, with a step

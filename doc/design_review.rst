@@ -175,7 +175,7 @@ The first cut was read again once it had landed. Each case below was found by a 
    * - 30
      - 20 us of the accuracy deck took 1,411 s
      - blocks conversion_typ and CI time
-     - shared fast-test switches, one VDDD-absent detector, single-output shifters, ramp phases stopped outside RAMP, accepted solver settings, KLU; still open: a conversion had no DONE after 135 minutes on one thread
+     - shared fast-test switches, one VDDD-absent detector, single-output shifters, ramp phases stopped outside RAMP, accepted solver settings, KLU; still open: a whole conversion takes 139 minutes on one thread (cx_error +3.32 fF, outside CI), set by the gate edges in series after each clock edge
      - every whole-circuit bench prints ``rusage all``, points and points a cycle; figures in the design notes and the README
    * - 31
      - the stability benches copied the compensation and rebuilt the network

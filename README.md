@@ -25,8 +25,8 @@ Every row of the specification is in `signoff/raven_gauge.toml` through its lock
 |---|---|---|---|
 | accuracy_typ | within 10 fF | -0.444 fF at tt (VHOLD 0.446601, 1.602002, 0.832626 V; Cr 1.4996 pF, Coff 5.4985 pF) | accuracy bench, tt |
 | accuracy_mismatch | within 30 fF | -6.742 fF worst (ss_cold sample 2); tt -5.108 to 2.289, ss_cold -6.742 to 3.622, ff_hot -1.615 to 1.642 | accuracy bench, 10 seeds at each corner |
-| conversion_typ | within 15 fF | no figure: the conversion did not reach DONE within the bench's 60 minutes, nor within 135 minutes run whole on one thread outside CI | conversion bench, tt |
-| supply_current_typ | at most 200 uA | no figure, as above; 131.3 uA in fast-test at tt, 6.0 pF | fasttest bench, tt |
+| conversion_typ | within 15 fF | +3.32 fF at tt (N0 102, Nr 1320, Nx 512; Cr 1.4996 pF, Coff 5.4985 pF), from the whole conversion run outside CI on one thread (139 minutes); in CI it does not reach DONE within its 60 minutes | conversion bench, tt, the run folder of commit 34f180c run whole |
+| supply_current_typ | at most 200 uA | 134.1 uA mean over that whole conversion, outside CI as above; 131.3 uA in fast-test at tt, 6.0 pF | conversion bench, tt, as above; fasttest bench, tt |
 | conversion_fast | within 80 fF | 23.55 fF worst (tt, 7.0 pF); tt 6.87 and 23.55, ss_cold 21.33 and 14.32, ff_hot 0.11 and -8.88 at 6.0 and 7.0 pF | fasttest bench, three corners, 6.0 and 7.0 pF |
 | phase_margin_ctov | at least 55 degrees | 85.6 (worst, ff_hot) | stab_ctov |
 | phase_margin_gain | at least 55 degrees | 81.8 (worst, ss_cold) | stab_gain |
@@ -34,8 +34,12 @@ Every row of the specification is in `signoff/raven_gauge.toml` through its lock
 | bias_startup | 95 to 105 % | 100.0 at every corner and supply ramp from 1 us to 1 ms | startup |
 | hold_droop_hot | within 2 mV | +1.592 mV at ff_hot, from the whole hold bench run outside CI on one thread (132 minutes); in CI it does not end within its 60 minutes | hold bench, ff_hot, the run folder of the CI run of commit 801f5ed run whole |
 | comp_offset_change (the project's own) | at most 1 mV | 0.219 mV worst over 10 seeds at tt (the row names no corner, so it runs at tt) | comp_offset bench, 10 seeds |
+| logic_reset | 0 unknown output bits | 0 in reset and after release | `signoff sim signoff/raven_gauge.toml logic --corner tt` (Icarus) |
+| flow_violations | 0 | 0 (router and the PDK's KLayout DRC deck without its global density rules) | `signoff sim signoff/raven_gauge.toml flow --corner tt` |
+| flow_setup_slack | at least 0 ns | 93.47 ns (slow corner, 5 % derate) | the same flow run |
+| flow_hold_slack | at least 0 ns | 0.085 ns (fast corner, 5 % derate) | the same flow run |
 
-The model, the logic bench as a signoff bench, the OpenROAD flow, the layout and the planted faults are not built yet.
+The logic bench prints no failures figure yet, because its self-checking bench around the real-number model needs the model. The model, the layout of rg_core and the planted faults are not built yet.
 
 ### Run time
 
@@ -49,8 +53,9 @@ Each whole-circuit bench prints its cost with `rusage all`. The accuracy and fas
 | hold at ff_hot, 2 ns step | 120 of 2,100 | 482 | 578 s, about 4.8 s a cycle | 15 minutes |
 | hold at ff_hot, whole, two runs on 8 cores | 2,100 | 495 | 7,948 s | 15 minutes |
 | conversion at tt, whole, two runs on 8 cores | about 2,000 | not reached | no DONE after 135 minutes | 40 minutes, at most 60 |
+| conversion at tt, whole, one to three runs on 8 cores | 2,072 | 487 | 8,366 s (139 minutes), 4.0 s a cycle | 40 minutes, at most 60 |
 
-Every whole-circuit bench misses its target. From the window's 3.9 s a cycle, a whole conversion of about 2,000 cycles would take about 2.1 hours on a loaded machine (an estimate; the whole run on one thread had no DONE after 135 minutes), and CI takes 102 minutes on 8 cores against the specification's aim of 30 minutes; both are on the pending list. The design notes list what was cut and what each solver setting gave against its reference run.
+Every whole-circuit bench misses its target. A whole conversion takes 139 minutes on one thread, more than twice the 60 minutes allowed, and CI takes 102 minutes on 8 cores against the specification's aim of 30 minutes; both are on the pending list. The design notes trace the cost of a clock cycle to the gate edges in series after each clock edge, and list what was cut and what each solver setting gave against its reference run.
 
 ### Other figures
 
@@ -67,6 +72,7 @@ Every whole-circuit bench misses its target. From the window's 3.9 s a cycle, a 
 make            # build the d_cosim library and the gm/ID tables
 make convert    # one conversion at tt on the 6.0 pF sensor, prints N0, Nr, Nx and Cx
 make stress     # largest VGS, VGD and VDS of every device over four phases at ff_hot
+make flow       # the logic through OpenROAD and the PDK's DRC deck, in build/flow
 make test       # pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -74,11 +80,11 @@ To run one bench at one corner while you design, use `signoff sim signoff/raven_
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, each row with its reason.
+The project needs ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, each row with its reason.
 
 ## Documents
 
 - `doc/blocks.rst`: ports of every block.
-- `doc/logic.rst`: the sequencer, counter and result registers.
+- `doc/logic.rst`: the sequencer, counter and result registers, their testbench and their layout flow.
 - `doc/design_review.rst`: findings of the design reviews and the runs that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix, and the run-time measurements.
