@@ -204,7 +204,8 @@ rejected points, 495 a cycle, 5,138,114 iterations) with a droop of
 had not reached DONE after 135 minutes, when it was stopped.
 
 The conversion's run folder of a later CI run (commit 34f180c, the same deck)
-was then run whole on one thread, with up to two other runs on the 8 cores.
+was then run whole on one thread, sharing the 8 cores with up to three other
+jobs (two 15 us hold windows and the logic flow on two cores).
 It reached DONE at 258.9 us after 8,366 s (139 minutes; 2,072 clock cycles,
 1,009,220 accepted and 399,629 rejected points, 487 a cycle, 4,992,035
 iterations, 7,255 s of matrix load), 4.0 s a cycle. It stored N0 102,
@@ -212,6 +213,19 @@ Nr 1320 and Nx 512, and with Cr 1.4996 pF and Coff 5.4985 pF gave
 Cx 6.00332 pF, an error of +3.32 fF, inside the 15 fF of the conversion
 row, and a mean VDDA current of 134.1 uA over the conversion. It misses the
 60 minutes on one thread by more than a factor of two.
+
+Its waveform (VHOLD, VRAMP, the hold and ramp-reset controls, trip, DONE) was
+read numerically. The three ramps start at 7.564, 24.939 and 194.564 us and
+trip at 20.318, 189.943 and 258.568 us, 102, 1320 and 512 cycles, as the
+stored codes. Sampled 40 ns after each falling clock edge, VHOLD moves by
++0.18, +0.07 and +0.32 mV over the Z, R and X ramps, and the ramp step
+averages 0.9488, 0.9489 and 0.9486 mV (the reference run's 0.948980 mV).
+Within a cycle VRAMP does not hold one level: at the rising edge it lies
+about 4 mV below its value 40 ns after the falling edge. Read at the rising
+edge, VRAMP first exceeds VHOLD 2.05 cycles before trip rises in each of the
+three ramps, so that delay is the same in N0, Nr and Nx and cancels in the
+ratio. Which instant of the cycle the comparator's sampled input really sees
+was not traced.
 
 Where a ramp cycle goes. The conversion deck at tt was run to 9.5 us with
 every node saved (one thread, alone on the machine: 25,312 accepted and 9,135

@@ -292,11 +292,11 @@ module rg_logic_tb;
 
     // count unknown output bits
     function automatic int unknown_outputs();
-        logic [28:0] outputs;
+        logic [22:0] outputs;
         int count;
         outputs = {rst1, rst2, smp, drv, selr, selx, rstr, clr, fastq, code, ovf, under, done};
         count = 0;
-        for (int index = 0; index < 29; index++)
+        for (int index = 0; index < 23; index++)
             if (outputs[index] === 1'bx || outputs[index] === 1'bz)
                 count++;
         return count;
