@@ -4,9 +4,8 @@ comp_offset: rg_comp offset against input level, latch included
 
 
 * supplies from zero, VDDD first, the comparator on its own VDDA source
-* The run starts from zero with the supplies ramped, because the comparator's
-* reset plates float while lat is low and no operating point of the whole
-* deck was found for every mismatch sample.
+* The run starts from zero with the supplies ramped, because no operating
+* point of the whole deck was found for every mismatch sample.
 vdda vdda 0 pwl(0 0 0.2u {vdd})
 vddcmp vddcmp 0 pwl(0 0 0.2u {vdd})
 vddd vddd 0 pwl(0 0 0.1u {vddd})
@@ -22,16 +21,16 @@ vclk clk_s 0 pulse(0 {vddd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
 rclk clk_s clk_r 1k
 xbclk clk_l clk_r vddd 0 sg13g2_buf_1
 xdetect absent vdda vddd 0 rg_lshv_detect
-xlsclk clk_l clk_h absent vdda vddd 0 rg_lshv1
-xclkgen clk_h 0 0 p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda 0 rg_clkgen
-cp1 p1 0 0.2p
-cp2 p2 0 0.2p
-cp1d p1d 0 0.2p
-cp2d p2d 0 0.2p
+xlsclk clk_l clk_h absent vdda vddd 0 rg_lshv1 wp=1u
+xclkgen clk_h p1 p2 p1d p2d p1db p2db lat vdda 0 rg_clkgen
+cp1 p1 0 0.25p
+cp2 p2 0 0.25p
+cp1d p1d 0 0.25p
+cp2d p2d 0 0.25p
 
-* Clear in every low half of the clock, after the decision has been read and
-* before the next one, so each decision sets trip afresh.
-vclr clr_s 0 pulse(0 {vddd} {tfirst+75n} 1n 1n {30n-1n} {tclk})
+* Clear in every cycle, after the decision at the falling edge has been read
+* and before the next one, so each decision sets trip afresh.
+vclr clr_s 0 pulse(0 {vddd} {tfirst+105n} 1n 1n {30n-1n} {tclk})
 rclr clr_s clr_r 1k
 xbclr clr_l clr_r vddd 0 sg13g2_buf_1
 xlsclr clr_l clr absent vdda vddd 0 rg_lshv1
@@ -46,16 +45,20 @@ rinn inn_s inn 2k
 cinn inn 0 0.25p
 
 * comparator and its trip shifter to 1.2 V
-xcomp inp inn lat clr trip vddcmp 0 ib_comp rg_comp
+xcomp inp inn p1 p1d p1db p2d p2db lat clr trip vddcmp 0 ib_comp rg_comp
 xlvtrip trip trip_l vdda vddd 0 rg_lslv
 
 .csparam tclk={tclk} tfirst={tfirst} vhalf={vdd/2}
 
-* tolerance
-* Against the default 1e-4, reltol 1e-3 moved no offset by more than 0.06 mV
-* at tt for seeds 1 and 2 and took 41 % of the time points. A looser trtol
-* stopped the run with a too small time step.
-.option reltol=1e-3
+* tolerance: the reference reltol of 1e-4 that sign-off sets, and a largest
+* step of 2 ns (the transient's first argument)
+* With the second-revision comparator and a 10 ns largest step, 'timestep
+* too small' stopped one to five of ten mismatch samples at tt at a clock
+* edge (node xbias.ng named), at reltol 1e-3 and 1e-4, with 1 or 3 ns source
+* edges, at a charge tolerance of 1e-15 C, with KLU, and with an ideal
+* resistor in place of the bias's rppd. With the 2 ns step all ten run
+* through, and the failing samples give the same offsets as at 10 ns before
+* their stop (design notes, comparator bench stopped at a clock edge).
 
 .control
 save v(trip) v(lat) v(inn) i(vddcmp)
@@ -64,8 +67,7 @@ save v(trip) v(lat) v(inn) i(vddcmp)
 * Every level gets a settling cycle, then a bisection to 62.5 uV, over +-16 mV
 * at the first level and over +-0.5 mV around the last threshold after it. A
 * search that ends at a window edge is run again over a wider window, up to
-* +-64 mV. The levels rise, because after a fall the reset plates recharge
-* from the comparator's 1.5 uA reference and need about four cycles.
+* +-64 mV. The levels rise.
 compose levels values 0.40 0.45 0.80 1.20 1.60 2.00 2.30
 let nlevels = length(levels)
 compose windows values 0.5m 16m 64m
@@ -80,12 +82,12 @@ let overdrive = 0.5m
 let tdecide = vector(2)
 let ntimed = 0
 
-* run to the first read point, 56 ns into the high half of the clock
+* run to the first read point, 37.5 ns after the falling edge of the clock
 let k = kstart
-let tread = tfirst + tclk*k + 56n
+let tread = tfirst + tclk*k + 100n
 let tend = tfirst + tclk*(kstart + 200)
 stop when time > $&tread
-tran 10n $&tend uic
+tran 2n $&tend uic
 
 let center = 0
 let lv = 0
@@ -107,7 +109,7 @@ while lv < nlevels
 
     * settling cycle, its decision is not used
     let k = k + 1
-    let tread = tfirst + tclk*k + 56n
+    let tread = tfirst + tclk*k + 100n
     delete all
     stop when time > $&tread
     resume
@@ -115,7 +117,7 @@ while lv < nlevels
     * bisect, trip high means inp was above the threshold
     while high - low > resolution*1.01
       let k = k + 1
-      let tread = tfirst + tclk*k + 56n
+      let tread = tfirst + tclk*k + 100n
       delete all
       stop when time > $&tread
       resume
@@ -152,7 +154,7 @@ while lv < nlevels
     let vtest = level + middle - 20m
     alter vinp dc = $&vtest
     let k = k + 1
-    let tread = tfirst + tclk*k + 56n
+    let tread = tfirst + tclk*k + 100n
     delete all
     stop when time > $&tread
     resume
@@ -161,7 +163,7 @@ while lv < nlevels
     let tdecide[ntimed] = tread
     let ntimed = ntimed + 1
     let k = k + 1
-    let tread = tfirst + tclk*k + 56n
+    let tread = tfirst + tclk*k + 100n
     delete all
     stop when time > $&tread
     resume
@@ -202,9 +204,18 @@ meas tran ttrip_low when v(trip)=$&vhalf rise=1 td=$&tfrom
 let tfrom = tdecide[1]
 meas tran tlatch_high when v(lat)=$&vhalf rise=1 td=$&tfrom
 meas tran ttrip_high when v(trip)=$&vhalf rise=1 td=$&tfrom
+let tfrom = tdecide[0]
+meas tran tlatchf_low when v(lat)=$&vhalf fall=1 td=$&tfrom
+let tfrom = tdecide[1]
+meas tran tlatchf_high when v(lat)=$&vhalf fall=1 td=$&tfrom
 let delay_0p40_ns = (ttrip_low - tlatch_low)*1e9
 let delay_2p30_ns = (ttrip_high - tlatch_high)*1e9
 print delay_0p40_ns delay_2p30_ns
+
+* trip set before the latch clock falls, captured in the latch pulse
+let capture_0p40_ns = (tlatchf_low - ttrip_low)*1e9
+let capture_2p30_ns = (tlatchf_high - ttrip_high)*1e9
+print capture_0p40_ns capture_2p30_ns
 
 * kickback, swing of the held input in the last bisection cycle at 2.3 V
 let tkick = tdecide[1] - 2*tclk

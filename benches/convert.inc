@@ -8,6 +8,10 @@ save i(vdda) i(vmpr) i(vmpo) v(done) v(xtop.vhold) v(xtop.vramp) v(xtop.smp_h) v
 * restore trtol where XSPICE lowers it for its A devices
 set xtrtol=7
 
+* count the PSP devices of the expanded deck
+listing e > listing.txt
+shell echo "psp_devices `grep -c -E '^ *[0-9]+ *: *n\.' listing.txt`"
+
 * convert until DONE
 set stop_value = $&tstop_s
 stop when v(done) > 0.6
@@ -41,6 +45,11 @@ let under_z = v(und0)[last] gt 0.6
 let under_r = v(undr)[last] gt 0.6
 let under_x = v(undx)[last] gt 0.6
 print done_level n0 nr nx ovf_z ovf_r ovf_x under_z under_r under_x
+
+* cost of a ramp cycle, each RAMP lasting its code and four cycles
+let ramp_cycles = n0 + nr + nx + 12
+let points_a_ramp_cycle = points/ramp_cycles
+print ramp_cycles points_a_ramp_cycle
 
 * form Cx only once DONE has risen
 if done_level > 0.6

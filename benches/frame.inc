@@ -7,11 +7,12 @@
 * solver settings: reltol 1e-3 with ngspice's trtol of 7 and a 2 ns step kept
 * VHOLD within 0.01 mV and the ramp step within 0.06 % of a reltol 1e-4 run
 * (design notes, whole-circuit run time)
-* Charge tolerance 1e-15 C. At ngspice's 1e-14 C the truncation test allows
-* more charge error than a small node's whole swing, so the step stays long
-* across internal edges, a Newton iterate can reach 1e7 V, the kit's PSP model
-* returns NaN there, and the run stops with 'timestep too small'.
-.option reltol=1e-3 trtol=7 chgtol=1e-15
+* ngspice's own charge tolerance (1e-14 C). The first cut needed 1e-15 C,
+* because Newton iterates at the edges of its RC-slowed clock and latch delay
+* stages reached 1e7 V; the second revision has none of those stages, runs
+* through at the default, and agrees with the reltol 1e-4 reference run
+* (design notes, default charge tolerance).
+.option reltol=1e-3 trtol=7
 * KLU in place of ngspice's sparse solver: the same Newton iterations within
 * 0.1 % and 9 % less wall time; against the reltol 1e-4 reference run VHOLD
 * lies within 0.01 mV and the ramp step within 0.001 % (design notes,
@@ -29,7 +30,7 @@ vcxval cxval 0 {cx*1e12}
 .ic v(vcm)=1.000 v(vexl)=0.500 v(vexh)=1.462 v(vg0)=0.445 v(vr0)=0.350 v(vrsl)=0.600 v(vrsh)=0.980
 
 * circuit
-xtop exc sense vcm vexl vexh vg0 vr0 vrsl vrsh clk rst1 rst2 smp drv selr selx rstr clr fastq trip
+xtop exc sense vcm vexl vexh vg0 vr0 vrsl vrsh rclk rst1 rst2 smp drv selr selx rstr clr fastq trip
 + vdda vddd 0 rg_top
 
 * Cr and Coff meter, 1 V/us ramps on the plates

@@ -21,14 +21,12 @@ hold: droop of the held gain-stage output over one ramp
 * across a junction at 3 V, against a budget of 7 pA into the summing node.
 .option gmin=1e-15
 
-* The whole-circuit decks' settings, reltol 1e-3, trtol 7, a charge
-* tolerance of 1e-15 C, KLU and a 2 ns step, for the 2,100 clock cycles of
-* this run. At trtol 20 and ngspice's charge tolerance Newton iterates reached
-* 1e10 V at a latch edge, the model returned NaN, and the run stopped at
-* 3.75 us. With a 50 ns step ngspice's smallest step (1e-11 of the largest)
-* is 5e-19 s, and at ff_hot the run stopped at the clock edge at 13.875 us
+* The whole-circuit decks' settings, reltol 1e-3, trtol 7, ngspice's charge
+* tolerance, KLU and a 2 ns step, for the 2,100 clock cycles of this run.
+* With a 50 ns step ngspice's smallest step (1e-11 of the largest) is
+* 5e-19 s, and at ff_hot the first cut stopped at the clock edge at 13.875 us
 * with a step of 6.25e-20 s; with the 2 ns step it runs past that edge.
-.option reltol=1e-3 trtol=7 chgtol=1e-15
+.option reltol=1e-3 trtol=7
 .option klu
 
 * supplies, VDDD first, started from zero
@@ -53,10 +51,11 @@ vclr clr_s 0 pwl(0 {vddd} {tramp0+1n} {vddd} {tramp0+2n} 0)
 * phase select from ARM 0, X with xphase = 1, Z with xphase = 0
 vselx selx_s 0 pwl(0 0 {tarm+1n} 0 {tarm+2n} {xphase*vddd})
 vselr selr_s 0 dc 0
-vfast fast_s 0 dc 0
 
 * logic output buffers
 xbclk clk clk_s vddd 0 sg13g2_buf_1
+* the logic's clock net, its clock pins and wire
+cwclk clk 0 50f
 xbrst1 rst1 rst1_s vddd 0 sg13g2_buf_1
 xbrst2 rst2 rst2_s vddd 0 sg13g2_buf_1
 xbsmp smp smp_s vddd 0 sg13g2_buf_1
@@ -64,39 +63,46 @@ xbdrv drv drv_s vddd 0 sg13g2_buf_1
 xbselr selr selr_s vddd 0 sg13g2_buf_1
 xbselx selx selx_s vddd 0 sg13g2_buf_1
 xbclr clr clr_s vddd 0 sg13g2_buf_1
-xbfast fastq fast_s vddd 0 sg13g2_buf_1
 
 * bias, the ramp's output on VDDA since the ramp is not in this bench
 xbias vdda 0 ib_ctov ib_gain vdda ib_comp rg_bias
 
 * level shifters as in rg_top
 xdetect absent vdda vddd 0 rg_lshv_detect
-xls_clk clk clk_h absent vdda vddd 0 rg_lshv1
+* clock gated as the logic gates it, released once CLR falls at the start of
+* the ramp, so the clock generator and comparator switch only in the ramp
+xgate_enable clk_enable clr vddd 0 sg13g2_inv_1
+xgate clk_g clk clk_enable vddd 0 sg13g2_lgcp_1
+xls_clk clk_g clk_h absent vdda vddd 0 rg_lshv1 wp=1u
 xls_rst1 rst1 rst1_h absent vdda vddd 0 rg_lshv1
 xls_rst2 rst2 rst2_h absent vdda vddd 0 rg_lshv1
 xls_smp smp smp_h smp_hb absent vdda vddd 0 rg_lshv
-xls_drv drv drv_h drv_hb absent vdda vddd 0 rg_lshv
+xls_drv drv drv_h drv_hb absent vdda vddd 0 rg_lshv wp=1u
 xls_selr selr selr_h selr_hb absent vdda vddd 0 rg_lshv
-xls_selx selx selx_h selx_hb absent vdda vddd 0 rg_lshv
+xls_selx selx selx_h selx_hb absent vdda vddd 0 rg_lshv wp=1u
 xls_clr clr clr_h absent vdda vddd 0 rg_lshv1
-xls_fast fastq fast_h absent vdda vddd 0 rg_lshv1
 
 * front end
 xcore sense exc vhold vcm vexl vexh vg0 rst1_h rst2_h smp_h smp_hb drv_h drv_hb selr_h selr_hb selx_h selx_hb
 + ib_ctov ib_gain vdda 0 rg_core
 
-* latch clock, its other outputs drive no ramp here
-xclk clk_h fast_h 0 p1 p2 p1d p2d p1x p2x p1xd p2xd lat vdda 0 rg_clkgen
+* clock generator, its ramp phases into the ramp switches' gate and wire load
+xclk clk_h p1 p2 p1d p2d p1db p2db lat vdda 0 rg_clkgen
+cp1 p1 0 0.25p
+cp2 p2 0 0.25p
+cp1d p1d 0 0.25p
+cp2d p2d 0 0.25p
 
 * comparator on the held output
-xcomp stair vhold lat clr_h trip_h vdda 0 ib_comp rg_comp
+xcomp stair vhold p1 p1d p1db p2d p2db lat clr_h trip_h vdda 0 ib_comp rg_comp
 xwvhold vhold 0 cparasitic c=150f
 xwstair stair 0 cparasitic c=150f
 
 * Stand in for the ramp with a staircase of 0.95 mV a cycle from 0.35 V
-* through 1 kohm. Each step takes 1 ns, 2 ns after the clock falls, so every
-* decision sees count n in cycle n of the ramp.
-bstair stair_s 0 v={0.35 + 0.95m*(floor(max((time-tramp0-tclk/2-2n)/tclk, 0)) + min((max((time-tramp0-tclk/2-2n)/tclk, 0) - floor(max((time-tramp0-tclk/2-2n)/tclk, 0)))*tclk/1n, 1))}
+* through 1 kohm. Each step takes 1 ns, 2 ns after a rising edge of the gated
+* clock, where the ramp takes its step, and the decision at the falling edge
+* after it sees the step settled.
+bstair stair_s 0 v={0.35 + 0.95m*(floor(max((time-tramp0-tclk-2n)/tclk, 0)) + min((max((time-tramp0-tclk-2n)/tclk, 0) - floor(max((time-tramp0-tclk-2n)/tclk, 0)))*tclk/1n, 1))}
 rstair stair_s stair 1k
 
 * Cf2 meter, a 1 V/us ramp on the output plate of a second array

@@ -4,7 +4,7 @@
 * holds $ROOT and only the deck's own lines get $ROOT replaced:
 *   .model rg_cosim d_cosim simulation="$ROOT/build/cosim/rg_cosim.so" delay=10p
 .subckt rg_logic clk rst_n start fast sel1 sel0 trip rst1 rst2 smp drv
-+ selr selx rstr clr fastq done ovf under code10 code9 code8 code7 code6
++ selr selx rstr clr fastq rclk done ovf under code10 code9 code8 code7 code6
 + code5 code4 code3 code2 code1 code0 n0_10 n0_9 n0_8 n0_7 n0_6 n0_5 n0_4
 + n0_3 n0_2 n0_1 n0_0 nr_10 nr_9 nr_8 nr_7 nr_6 nr_5 nr_4 nr_3 nr_2 nr_1
 + nr_0 nx_10 nx_9 nx_8 nx_7 nx_6 nx_5 nx_4 nx_3 nx_2 nx_1 nx_0 ovf0 ovfr
@@ -37,6 +37,10 @@ xbuf_selx selx selx_b vddd vss sg13g2_buf_1
 xbuf_rstr rstr rstr_b vddd vss sg13g2_buf_1
 xbuf_clr clr clr_b vddd vss sg13g2_buf_1
 xbuf_fastq fastq fastq_b vddd vss sg13g2_buf_1
+
+* gate the ramp clock with the kit cell, enabled while rstr is low
+xgate_enable rclk_enable rstr vddd vss sg13g2_inv_1
+xgate rclk clk rclk_enable vddd vss sg13g2_lgcp_1
 
 * bring out results and flags
 aresult [done_d ovf_d under_d code10_d code9_d code8_d code7_d code6_d

@@ -19,6 +19,8 @@ vfast fast_s 0 dc 0
 
 * logic output buffers
 xbclk clk clk_s vddd 0 sg13g2_buf_1
+* the logic's clock net, its clock pins and wire
+cwclk clk 0 50f
 xbrst1 rst1 rst1_s vddd 0 sg13g2_buf_1
 xbrst2 rst2 rst2_s vddd 0 sg13g2_buf_1
 xbsmp smp smp_s vddd 0 sg13g2_buf_1
@@ -28,3 +30,7 @@ xbselx selx selx_s vddd 0 sg13g2_buf_1
 xbrstr rstr rstr_s vddd 0 sg13g2_buf_1
 xbclr clr clr_s vddd 0 sg13g2_buf_1
 xbfast fastq fast_s vddd 0 sg13g2_buf_1
+
+* ramp clock gated as in the logic
+xgate_enable rclk_enable rstr vddd 0 sg13g2_inv_1
+xgate rclk clk rclk_enable vddd 0 sg13g2_lgcp_1

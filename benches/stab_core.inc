@@ -38,8 +38,14 @@ xhold s2 vhold c2b vg0 rst2 smp smpb 0 rg_core_hold
 xarray sense v1 pr po c2b s2 vhold 0 rg_caparray
 xwires sense v1 pr po s2 vhold 0 rg_core_wires
 
-* comparator on VHOLD with rg_top's wire load, cleared, its other input at VR0
-xcomp vr0 vhold lat clr trip vdda 0 ib_comp rg_comp
+* comparator on VHOLD with rg_top's wire load, cleared, its other input at VR0,
+* in its stop state: plates in offset storage on VHOLD, latch in reset
+xcomp vr0 vhold p1 p1d p1db p2d p2db lat clr trip vdda 0 ib_comp rg_comp
+xcp1 p1 stab_gate high=1
+xcp1d p1d stab_gate high=1
+xcp1db p1db stab_gate high=0
+xcp2d p2d stab_gate high=0
+xcp2db p2db stab_gate high=1
 xlat lat stab_gate high=0
 xclr clr stab_gate high=1
 xwvhold vhold 0 cparasitic c=150f

@@ -9,9 +9,9 @@ Ramp op-amp loop gain in every switched configuration
 vvdd vdda 0 {vdd}
 
 * rg_ramp in one switched configuration with its own references, bias and
-* comparator load, loop opened between the op-amp output a and VRAMP at b.
+* VRAMP load, loop opened between the op-amp output a and VRAMP at b.
 * phase 1 charges Cs3 off the summing node, phase 2 puts it on. The gate levels
-* follow rg_clkgen: p1x is p1 or not FAST, p2x is p2 and FAST.
+* follow rg_clkgen; FAST is a static level that selects the fast-test units.
 .subckt ramp_config a b vdda phase=2 fast=0 reset=0
 
 * references and bias, the unused outputs into bench diodes
@@ -19,6 +19,7 @@ xhost vcm vexl vexh vg0 vr0 vrsl vrsh 0 rg_host
 xbias vdda 0 ib_ctov ib_gain ib_ramp ib_comp rg_bias
 xspare_ctov ib_ctov ib_ctov vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 xspare_gain ib_gain ib_gain vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+xspare_comp ib_comp ib_comp vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 
 * gate levels
 xrstr rstr stab_gate high={reset}
@@ -26,22 +27,18 @@ xp1 p1 stab_gate high={2-phase}
 xp2 p2 stab_gate high={phase-1}
 xp1d p1d stab_gate high={2-phase}
 xp2d p2d stab_gate high={phase-1}
-xp1x p1x stab_gate high={max(2-phase, 1-fast)}
-xp2x p2x stab_gate high={(phase-1)*fast}
-xp1xd p1xd stab_gate high={max(2-phase, 1-fast)}
-xp2xd p2xd stab_gate high={(phase-1)*fast}
+xfastgate fast stab_gate high={fast}
+xfastbgate fastb stab_gate high={1-fast}
 
 * rg_ramp, its groups wired as in the cell
 xaramp vr0 s3 a vdda 0 ib_ramp rg_ota_ramp
 xintegrator s3 b rstr 0 rg_ramp_integrator
 xstep s3 vr0 vrsl vrsh p1 p2 p1d p2d 0 rg_ramp_step
-xfast s3 vr0 vrsl vrsh p1x p2x p1xd p2xd 0 rg_ramp_fast
+xfast s3 vr0 vrsl vrsh p1 p2 p1d p2d fast fastb 0 rg_ramp_fast
 xwires s3 b 0 rg_ramp_wires
 
-* comparator on VRAMP with rg_top's wire load, cleared, VHOLD at VG0
-xcomp b vg0 lat clr trip vdda 0 ib_comp rg_comp
-xlat lat stab_gate high=0
-xclr clr stab_gate high=1
+* comparator input as the loop table takes it, 0.3 pF, and rg_top's wire load
+ccomp b 0 0.3p
 xwvramp b 0 cparasitic c=150f
 
 * Close the DC loop through a choke, 60 Gohm at 10 Hz.

@@ -435,3 +435,158 @@ end it; neither is made yet. The clock generator now
 draws 49.4 uA at tt, against 44.4 uA with the long-channel delay, from the
 slower edge at the 80 fF node.
 
+
+Second revision of the clock and decision path
+----------------------------------------------
+
+The first cut spent 503 time points on a ramp cycle, because its clock
+generator and comparator spread their switching over 17 ns of RC-slowed
+delays after each clock edge, and its clock ran through ARM, EXCITE and HOLD.
+The second revision keeps every function and switch order and changes four
+things.
+
+- The logic gates the clock with the kit's clock-gating cell
+  (``rtl/rg_clock_gate.sv``, sg13g2_lgcp_1 in synthesis), enabled while RSTR
+  is low, so the clock shifter, rg_clkgen and the comparator switch only in
+  RAMP. The gated clock first rises one cycle into RAMP and the comparator
+  decides at its falling edge, so the sequencer's trip latency went from 2
+  to 3 and the first decision after the release counts 0 (logic testbench,
+  case "counter start"; ``python3 -m pytest tests/test_logic.py``). The flow
+  times the gated clock through the cell's gating arcs (``python3
+  benches/flow.py``: no violations, setup slack 51.95 ns, hold slack
+  0.082 ns).
+- rg_clkgen is four NOR gates and three clock inverters: each phase waits for
+  the other half's delayed phase to fall, and the delayed phases wait one or
+  two inverters more. Unit bench ``benches/unit/clkgen_phases.sp`` (delays
+  from the 1.2 V gated clock to mid-swing, gaps between mid-swings):
+
+  ======================================== ====== ======= ======
+  Figure                                   tt     ss_cold ff_hot
+  ======================================== ====== ======= ======
+  clock shifter, rising edge (ns)          0.88   1.43    0.73
+  last edge after a rising edge (ns)       3.29   4.33    3.23
+  last edge after a falling edge (ns)      3.25   4.27    3.15
+  p1d falls to p2 rises (ns)               1.14   1.47    1.10
+  p2d falls to p1 rises (ns)               1.14   1.48    1.10
+  p1d fall, 10 to 90 % (ns)                0.53   0.54    0.60
+  p1 falls to p1d falls (ns)               0.52   0.53    0.59
+  clock generator current, running (uA)    38.2   29.9    43.2
+  ======================================== ====== ======= ======
+
+  Every gap is above 1 ns and above the opening phase's own fall at the
+  three corners. At ss_cold the last edge of a transition (p2db, the PMOS
+  complement of p2d, and the latch clock's fall) comes 4.33 ns after the
+  clock edge, 0.33 ns past the 4 ns that the plan gives one burst; wider
+  clock-shifter pull-ups (1.5 and 2 um against 1 um) moved it to 4.18 and
+  4.13 ns, since the shifter is only 1.4 ns of it, and were not kept.
+- rg_comp takes its timing from the phases: p1 resets both plates to vb,
+  p1d puts the inp capacitor on inn, p2d puts it on inp, and the latch clock
+  is high from the falling clock edge until p1d rises. Unit bench
+  ``benches/unit/decision_path.sp``: a 0.5 mV overdrive decides in 0.96,
+  1.12 and 1.07 ns at tt, ss_cold and ff_hot, with 1.5 to 2.0 ns left before
+  the latch clock falls; every decision of the run is right; the comparator
+  draws 8.6 uA running and 5.8 uA stopped at tt.
+- The fifteen fast-test units share the normal unit's phases. Static FAST
+  switches connect their switch nodes to VR0, the summing node and the
+  references, and park them on VSSA while FAST is low, so they need no
+  phases of their own. The ramp op-amp's second stage went from 40 to 64
+  units and a 2 pF summing-node capacitor takes the kick of the sixteen-unit
+  step (``benches/unit/ramp_fast.sp``, bench-pulse phases): the residual at
+  the decision is 18.1, 46.9 and 2.2 mV at tt, ss_cold and ff_hot and spreads
+  0.62, 0.91 and 0.51 mV over 0.35 to 2.3 V, inside the 1.5 mV that the ratio
+  needs. stab_ramp at tt keeps 64.0 degrees in its worst configuration (fast
+  with the ramp reset).
+
+The shifters lost their output drivers: each output comes straight from the
+latch, with pull-ups of 0.3 um for loads up to 50 fF a side and 1 um for the
+clock, DRV, SELX and FAST, and pull-downs twenty times wider with their gates
+on VDDD and their sources on a VDDD inverter. Unit bench
+``benches/unit/lshv_loads.sp`` at sf_cold: every shifter at its load in
+rg_top switches within 4.5 ns, and no device sees more than 3.66 V.
+
+Comparator bench stopped at a clock edge
+----------------------------------------
+
+With the revised comparator, ``signoff sim signoff/raven_gauge.toml
+comp_offset --corner tt`` (reltol 1e-3, largest step 10 ns) stopped with
+'timestep too small' in three of ten mismatch samples, at clock edges (5.76,
+5.135 and 2.823 us), naming node xbias.ng. The saved waveform of sample 2
+shows every node settled up to the breakpoint of the clock source, and the
+step collapsing from there, most often at the first clock edge after the
+bench had stopped to alter its input. Attempts, each on the failing samples:
+
+- reltol 1e-4: the three ran through, but samples 5 and 10 then stopped;
+- 3 ns edges on the clock source (the kit buffer still gives the shifter its
+  own edge): samples 5 and 10 ran, five others stopped;
+- a charge tolerance of 1e-15 C: one of ten stopped;
+- KLU, trapezoidal integration, itl4 100, a 0.15 pF capacitor on xbias.ng,
+  or an ideal 27.8 kohm resistor in place of the bias's rppd: the sample
+  still stopped, or another did.
+
+With a largest step of 2 ns all ten run through at reltol 1e-4 (about 75 s a
+run); sample 10 gives the same offsets as in its stopped run at 10 ns
+(-3.47 mV at 0.4 V), and comp_offset_change is 0.156 mV worst. The cause
+inside the solver is not found: no node of the saved waveform leaves its
+rails before a stop.
+
+Default charge tolerance
+------------------------
+
+The whole-circuit decks ran the first cut at a charge tolerance of 1e-15 C
+(whole-circuit runs stopped by 'timestep too small', above). The stops named
+EXC at 12.8 us, VEXL at 3.75 us and a bench buffer's inner node at 13.875 us,
+and the scratch library traced them to Newton iterates at the edges of the
+RC-slowed delay stages and the latch of the first-cut clock generator and
+comparator. Those stages are gone in the second revision. Runs of the
+revised decks, one ngspice thread each, at tt:
+
+- fast-test at 6.0 pF, from the run folder of ``signoff sim
+  signoff/raven_gauge.toml fasttest --corner tt``: at 1e-15 C 408 points a
+  ramp cycle and 337 s; at ngspice's default 280 points a ramp cycle and
+  208 s, with the same codes (N0 4, Nr 78, Nx 29) and cx_error_fF 5.15;
+- fast-test at 7.0 pF: at 1e-15 C the run stopped with 'timestep too small'
+  at 31.75 us, at a falling edge of the 8 MHz clock, inside the kit's
+  clock-gating cell (in the fully saved last 0.55 us only the cell's nodes
+  and the clock moved, none past its rails); at the default it ran to DONE
+  (N0 4, Nr 78, Nx 78, cx_error_fF -1.87, 278 s);
+- the conversion deck over the Z ramp, 8 to 12 us (run stopped at 12.5 us):
+  293 points a ramp cycle at 1e-15 C, 189 at the default;
+- reference: the fast-test at 6.0 pF at reltol 1e-4 and the default charge
+  tolerance (426 s) stored the same codes; against it the default-tolerance
+  run at reltol 1e-3 holds VHOLD within 0.043 and 0.057 mV in R and X (0.07 fF
+  of Cx through the ratio), and its fast step over the R ramp is 15.711 mV
+  against 15.697 mV (+0.09 %), which cancels in the ratio.
+
+At the default tolerance two runs still stopped: accuracy at tt, mismatch
+sample 6, at 9.938 us, and the hold bench at ff_hot at 241.8 us, both
+naming vcm, and both 0.5 to 0.6 ns into a falling edge of the 1 ns clock
+source, where the kit buffer and the clock-gating cell switch. There the
+edge's charge on the 1.2 V clock nets is below the truncation test's
+allowance (trtol 7 times 1e-14 C), so nothing but the source's breakpoint
+limits the step across the cells' edges. Attempts on accuracy sample 6,
+each from its own run folder: a charge tolerance of 1e-15 C ran through
+(147 points a cycle), 3e-15 C ran through (127), trtol 1 ran through (162),
+and 50 fF on the logic's clock net and on the gated clock ran through at
+the default (119 points a cycle, 103 s). The fast-test at 7.0 pF ran through
+at 3e-15 C, at 320 points a ramp cycle. The decks keep the default tolerance,
+and rg_top and the benches now carry the clock nets' wire, about 50 fF each:
+the gated clock's route from the logic in rg_top, and the logic's clock net
+in the bench sequences.
+
+Overstress in the revised comparator
+------------------------------------
+
+``make stress`` at ff_hot, 3.6 V (four phases, every node saved) finds
+3.999 V gate-drain on rg_comp's preamplifier input xmin_p, 3.909 V across
+xmqb_pb and 3.918 V gate-source on rg_lslv's input PMOS, above the 3.7 V
+allowed. At the start of a ramp VRAMP can lie 2 V below VHOLD, so the p2
+move takes the plate gp to -0.46 V (a junction clamps it) while sn rises to
+VDDA with the input device off. The decision edge of the set-reset latch
+(0.15 ns on tripb) kicks trip 0.32 V below ground through the 4 um PMOS gate
+before that PMOS turns on, and the set edge kicks the stack's inner node qbm
+0.31 V above VDDA. One attempt: a 0.5/0.6 NMOS clamp from VDDA on each plate
+with its gate on nbias, 20 fF on trip and tripb and 10 fF on the stacks'
+inner nodes. It cut the trip dip to -0.16 V, but the clamp did not hold gp
+(-0.38 V; 3.98 V across the clamp), and the latch outputs then rose 0.26 V
+above VDDA at reset (3.856 V on the dummy inverter). The attempt was taken
+out; the item stays open.

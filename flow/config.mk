@@ -6,7 +6,7 @@ export DESIGN_NAME = rg_logic
 export PLATFORM = ihp-sg13g2
 
 # sources
-export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,rg_logic.sv rg_sequencer.sv rg_counter.sv rg_results.sv)
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,rg_logic.sv rg_sequencer.sv rg_counter.sv rg_results.sv rg_clock_gate.sv)
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc

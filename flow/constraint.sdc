@@ -13,6 +13,9 @@ set_input_delay -clock clk -max 20 $inputs
 set_input_delay -clock clk -min 1 $inputs
 
 # outputs into level shifters and pads
+# The gated ramp clock leaves through the kit's clock-gating cell, whose enable
+# is checked against clk by the cell's own gating arcs, and reaches its port
+# within the budget of the other outputs.
 set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max 10 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]

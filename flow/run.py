@@ -22,7 +22,8 @@ FLOW_DIRS = ["results", "logs", "reports", "objects", "drc"]
 INPUTS = [CONFIG, *[PROJECT_DIR / "flow" / name for name in
                     ("constraint.sdc", "make_tracks.tcl", "fastroute.tcl")],
           *[PROJECT_DIR / "rtl" / name for name in
-            ("rg_logic.sv", "rg_sequencer.sv", "rg_counter.sv", "rg_results.sv")]]
+            ("rg_logic.sv", "rg_sequencer.sv", "rg_counter.sv", "rg_results.sv",
+             "rg_clock_gate.sv")]]
 
 
 def flow_environment():

@@ -1,6 +1,6 @@
 # Raven-Gauge logic targets
 
-LOGIC_RTL := rtl/rg_logic.sv rtl/rg_sequencer.sv rtl/rg_counter.sv rtl/rg_results.sv
+LOGIC_RTL := rtl/rg_logic.sv rtl/rg_sequencer.sv rtl/rg_counter.sv rtl/rg_results.sv rtl/rg_clock_gate.sv
 COSIM_DIR := build/cosim
 
 .PHONY: cosim logic-test

@@ -1,13 +1,13 @@
 * rg_comp
 
-* The preamplifier sees the inputs only through two 0.1 pF capacitors. While
-* lat is high their preamplifier plates are reset to vb and the inp capacitor
-* samples inn, and while lat is low the inp capacitor sits on inp. The pair
-* then always works at vb, whatever the input level, so its offset and gain
-* no longer follow the level. The inn capacitor stays on inn, so the decision
-* compares inp with inn as they are at the latch edge.
+* The preamplifier sees the inputs only through two 0.1 pF capacitors. In the
+* p1 half their preamplifier plates are reset to vb and the inp capacitor
+* samples inn; in the p2 half the inp capacitor sits on inp. The pair always
+* works at vb, whatever the input level, so its offset and gain do not follow
+* the level. The latch decides at the falling edge of the clock, while lat is
+* high, before the plates return to vb.
 
-.subckt rg_comp inp inn lat clr trip vdda vssa ib
+.subckt rg_comp inp inn p1 p1d p1db p2d p2db lat clr trip vdda vssa ib
 
 * bias, ib is the 0.5 uA reference diode, 1/2 mirror units
 xmbias ib ib vdda vdda sg13_hv_pmos w=1u l=2u
@@ -23,24 +23,28 @@ xmbv_n vb vb vssa vssa sg13_hv_nmos w=1.5u l=10u
 xcin_p bp gp cap_cmim w=8.11u l=8.11u
 xcin_n bn gn cap_cmim w=8.11u l=8.11u
 
-* reset of the preamplifier plates, smallest full-swing switch, 0.12 pF in 2 ns
-xmaz_p gp az vb vssa sg13_hv_nmos w=0.5u l=0.6u
-xmaz_n gn az vb vssa sg13_hv_nmos w=0.5u l=0.6u
+* plate reset on p1, smallest full-swing switch, 0.12 pF in 2 ns
+* It opens at p1's fall, 0.5 ns before p1d starts the inp capacitor's move,
+* so only its own charge, taken at vb, stays on the plates.
+xmaz_p gp p1 vb vssa sg13_hv_nmos w=0.5u l=0.6u
+xmaz_n gn p1 vb vssa sg13_hv_nmos w=0.5u l=0.6u
 
-* inp capacitor to inn while held, to inp otherwise
+* inp capacitor to inn on p1d, to inp on p2d
 * Both devices are needed to pass 0.35 to 2.3 V at 2.7 V. At 1 um the plate
-* settles within a few ns at every level, and the switch charge stays small.
-xmhold_n bp hold inn vssa sg13_hv_nmos w=1u l=0.6u
-xmhold_p bp holdb inn vdda sg13_hv_pmos w=1u l=0.5u
-xmramp_n bp holdb inp vssa sg13_hv_nmos w=1u l=0.6u
-xmramp_p bp hold inp vdda sg13_hv_pmos w=1u l=0.5u
+* settles within a few ns at every level. The PMOS gates follow the NMOS
+* gates by one gate, and the pairs are 1 ns apart at every corner.
+xmhold_n bp p1d inn vssa sg13_hv_nmos w=1u l=0.6u
+xmhold_p bp p1db inn vdda sg13_hv_pmos w=1u l=0.5u
+xmramp_n bp p2d inp vssa sg13_hv_nmos w=1u l=0.6u
+xmramp_p bp p2db inp vdda sg13_hv_pmos w=1u l=0.5u
 
-* The inn capacitor goes through a copy of the same switches, both to inn, so
-* that both plates see the same impedance and the same switch charge.
-xmholdc_n bn hold inn vssa sg13_hv_nmos w=1u l=0.6u
-xmholdc_p bn holdb inn vdda sg13_hv_pmos w=1u l=0.5u
-xmrampc_n bn holdb inn vssa sg13_hv_nmos w=1u l=0.6u
-xmrampc_p bn hold inn vdda sg13_hv_pmos w=1u l=0.5u
+* The inn capacitor goes through a copy of the same switches, both to inn.
+* When p2d opens at the decision, both plates take the same switch charge,
+* which then moves gp and gn together instead of turning the latch.
+xmholdc_n bn p1d inn vssa sg13_hv_nmos w=1u l=0.6u
+xmholdc_p bn p1db inn vdda sg13_hv_pmos w=1u l=0.5u
+xmrampc_n bn p2d inn vssa sg13_hv_nmos w=1u l=0.6u
+xmrampc_p bn p2db inn vdda sg13_hv_pmos w=1u l=0.5u
 
 * preamplifier, sp rises with inp
 * 4 uA tail, eight units of the mirror diode
@@ -55,28 +59,8 @@ xmld_n sp sp vdda vdda sg13_hv_pmos w=1u l=2u
 xmbl_p sn ib vdda vdda sg13_hv_pmos w=3u l=2u
 xmbl_n sp ib vdda vdda sg13_hv_pmos w=3u l=2u
 
-* phases of the reset
-* Reset and hold follow lat three gates late, so the latch has taken its
-* decision first. The reset ends with lat's fall, two gates before the inp
-* capacitor leaves inn, so the switches' charge never reaches a plate that is
-* still being reset.
-xmc1_n latb lat vssa vssa sg13_hv_nmos w=0.5u l=0.6u
-xmc1_p latb lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-* 1 um channels for the delay
-xmc2_n latd latb vssa vssa sg13_hv_nmos w=0.5u l=1u
-xmc2_p latd latb vdda vdda sg13_hv_pmos w=1u l=1u
-xmc3_n holdb latd vssa vssa sg13_hv_nmos w=0.5u l=1u
-xmc3_p holdb latd vdda vdda sg13_hv_pmos w=1u l=1u
-* hold drives four switch gates and the four reset gates
-xmc4_n hold holdb vssa vssa sg13_hv_nmos w=1u l=0.6u
-xmc4_p hold holdb vdda vdda sg13_hv_pmos w=2u l=0.5u
-* az is lat and hold, as a NOR of their complements
-xmaz_na az latb vssa vssa sg13_hv_nmos w=0.5u l=0.6u
-xmaz_nb az holdb vssa vssa sg13_hv_nmos w=0.5u l=0.6u
-xmaz_pa azm latb vdda vdda sg13_hv_pmos w=2u l=0.5u
-xmaz_pb az holdb azm vdda sg13_hv_pmos w=2u l=0.5u
 
-* clocked latch
+* clocked latch, reset while lat is low
 * tail wider than the inputs, so they set the current, full-swing L 0.6u
 xmlt tl lat vssa vssa sg13_hv_nmos w=4u l=0.6u
 * 1 um inputs keep the latch's kick on sp and sn under 0.5 V
@@ -87,20 +71,11 @@ xmlcn_p op on xp vssa sg13_hv_nmos w=2u l=0.6u
 xmlcn_n on op xn vssa sg13_hv_nmos w=2u l=0.6u
 xmlcp_p op on vdda vdda sg13_hv_pmos w=2u l=0.5u
 xmlcp_n on op vdda vdda sg13_hv_pmos w=2u l=0.5u
-
-* latch reset
-* The reset starts only once hold has fallen, after the preamplifier plates
-* are released, so its kick through sp and sn never reaches a plate that is
-* still being reset. The lat device opens first at the rising edge. The
-* smallest devices recharge the latch well within the 60 ns low half.
-xmlr_op opm lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmlr_on onm lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmlr_xp xpm lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmlr_xn xnm lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmlh_op op hold opm vdda sg13_hv_pmos w=1u l=0.5u
-xmlh_on on hold onm vdda sg13_hv_pmos w=1u l=0.5u
-xmlh_xp xp hold xpm vdda sg13_hv_pmos w=1u l=0.5u
-xmlh_xn xn hold xnm vdda sg13_hv_pmos w=1u l=0.5u
+* smallest reset devices, they recharge the latch within the 2 ns after lat falls
+xmlr_op op lat vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmlr_on on lat vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmlr_xp xp lat vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmlr_xn xn lat vdda vdda sg13_hv_pmos w=1u l=0.5u
 
 * decision inverters, op falls when inp is above inn
 * The dummy on on loads both latch outputs alike.

@@ -1,50 +1,70 @@
 * rg_lshv
 
-* shifter with both outputs, for the plate drives and the hold switch
-.subckt rg_lshv in out outb absent vdda vddd vss
-xcore in na nb absent vdda vddd vss rg_lshv_core
-xdrv na out vdda vss rg_lshv_driver
-xdrvb nb outb vdda vss rg_lshv_driver
-.ends
+* shifter with both outputs, taken straight from the latch
+* wp sets the drive: 0.3u up to 50 fF a side, 1u up to 130 fF and for the clock.
+* The pull-downs are 20 times wp, because at sf and -40 C an HV NMOS with 1.08 V
+* of gate drive carries 28 uA/um against 250 uA/um of the PMOS at full drive.
+* Each pull-down has its gate on VDDD and its source on an inverter: a switched
+* gate dumps channel charge into the latch node and kicked it 0.4 V past a rail.
+.subckt rg_lshv in out outb absent vdda vddd vss wp=0.3u
 
-* shifter with one output
-.subckt rg_lshv1 in out absent vdda vddd vss
-xcore in na nb absent vdda vddd vss rg_lshv_core
-xdrv na out vdda vss rg_lshv_driver
-.ends
-
-* level-shifting latch, na follows in
-.subckt rg_lshv_core in na nb absent vdda vddd vss
-
-* input inverter on VDDD
-xmin_n inb in vss vss sg13_lv_nmos w=1u l=0.13u
+* two inverters on VDDD, 4 times wp, each sinks one pull-down's current
+xmin_n inb in vss vss sg13_lv_nmos w={4*wp} l=0.13u
 xmin_p inb in vddd vddd sg13_lv_pmos w=2u l=0.13u
+xmina_n ina inb vss vss sg13_lv_nmos w={4*wp} l=0.13u
+xmina_p ina inb vddd vddd sg13_lv_pmos w=2u l=0.13u
 
-* pull-downs, 13 uA/um at ss cold with 1.08 V on the gate
-xmdn_b nb in vss vss sg13_hv_nmos w=10u l=0.6u ng=2
-xmdn_a na inb vss vss sg13_hv_nmos w=10u l=0.6u ng=2
+* pull-downs, 2.2 times the pull-up current at sf and -40 C
+xmdn_b outb vddd inb vss sg13_hv_nmos w={20*wp} l=0.6u
+xmdn_a out vddd ina vss sg13_hv_nmos w={20*wp} l=0.6u
 
-* cross-coupled pair, kept weak so the pull-downs win at sf and -40 C
-xmup_b nb na vdda vdda sg13_hv_pmos w=0.5u l=1u
-xmup_a na nb vdda vdda sg13_hv_pmos w=0.5u l=1u
+* cross-coupled pull-ups, 118 uA/um at ss and 2.7 V into the load
+xmup_b outb out vdda vdda sg13_hv_pmos w={wp} l=0.5u
+xmup_a out outb vdda vdda sg13_hv_pmos w={wp} l=0.5u
 
-* hold na low while VDDD is absent
-xmrst na absent vss vss sg13_hv_nmos w=1u l=0.6u
+* hold out low while VDDD is absent, twice the pull-up width
+xmrst out absent vss vss sg13_hv_nmos w={2*wp} l=0.6u
 .ends
 
-* driver for 1 pF, non-inverting
-.subckt rg_lshv_driver a y vdda vss
-xmn1 yi a vss vss sg13_hv_nmos w=1u l=0.6u
-xmp1 yi a vdda vdda sg13_hv_pmos w=2.5u l=0.5u
-xmn2 y yi vss vss sg13_hv_nmos w=6u l=0.6u
-xmp2 y yi vdda vdda sg13_hv_pmos w=15u l=0.5u ng=2
+* shifter with one output, the same latch
+.subckt rg_lshv1 in out absent vdda vddd vss wp=0.3u
+
+* two inverters on VDDD, 4 times wp, each sinks one pull-down's current
+xmin_n inb in vss vss sg13_lv_nmos w={4*wp} l=0.13u
+xmin_p inb in vddd vddd sg13_lv_pmos w=2u l=0.13u
+xmina_n ina inb vss vss sg13_lv_nmos w={4*wp} l=0.13u
+xmina_p ina inb vddd vddd sg13_lv_pmos w=2u l=0.13u
+
+* pull-downs, 2.2 times the pull-up current at sf and -40 C
+xmdn_b nb vddd inb vss sg13_hv_nmos w={20*wp} l=0.6u
+xmdn_a out vddd ina vss sg13_hv_nmos w={20*wp} l=0.6u
+
+* cross-coupled pull-ups, 118 uA/um at ss and 2.7 V into the load
+xmup_b nb out vdda vdda sg13_hv_pmos w={wp} l=0.5u
+xmup_a out nb vdda vdda sg13_hv_pmos w={wp} l=0.5u
+
+* load the inner node, 9 fF at wp 0.3u and 30 fF at wp 1u
+* Unloaded, it took a 0.12 V kick above VDDA from the pull-down's charge as it
+* turned on.
+xcnb nb vss cap_cmim w=4.5u l={4.5*wp}
+
+* hold out low while VDDD is absent, twice the pull-up width
+xmrst out absent vss vss sg13_hv_nmos w={2*wp} l=0.6u
 .ends
 
 * VDDD-absent detector, one for every shifter
-* The two 0.15/20 pull-ups stay on with VDDD present, because their gates sit
-* 2.1 V below VDDA, so the detector draws about 0.7 uA at tt.
+* The pull-up stays on with VDDD present, because its gate sits 2.1 V below
+* VDDA; its single 20 um channel leaves no inner node for a kick to strand.
 .subckt rg_lshv_detect absent vdda vddd vss
-xmdet_pa detm vddd vdda vdda sg13_hv_pmos w=0.15u l=20u
-xmdet_pb absent vddd detm vdda sg13_hv_pmos w=0.15u l=20u
-xmdet_n absent vddd vss vss sg13_hv_nmos w=1u l=0.6u
+
+* pull-up, a fraction of a microampere with VDDD present
+xmdet_p absent vddd vdda vdda sg13_hv_pmos w=0.15u l=20u
+
+* pull-down, holds absent near VSS against the pull-up at sf and -40 C
+xmdet_n absent vddd vss vss sg13_hv_nmos w=2u l=0.6u
+
+* load absent, 20 fF
+* The gates on absent couple a VDDD step and the shifters' edges into it; the
+* capacitor keeps absent inside the rails.
+xcabs absent vss cap_cmim w=3.65u l=3.65u
 .ends

@@ -1,6 +1,6 @@
 * rg_ramp
 
-.subckt rg_ramp vramp vr0 vrsl vrsh rstr p1 p2 p1d p2d p1x p2x p1xd p2xd ib vdda vssa
+.subckt rg_ramp vramp vr0 vrsl vrsh rstr fast fastb p1 p2 p1d p2d ib vdda vssa
 
 * integrator op-amp, summing node at VR0
 xaramp vr0 s3 vramp vdda vssa ib rg_ota_ramp
@@ -11,8 +11,8 @@ xintegrator s3 vramp rstr vssa rg_ramp_integrator
 * Cs3 unit
 xstep s3 vr0 vrsl vrsh p1 p2 p1d p2d vssa rg_ramp_step
 
-* fast-test units
-xfast s3 vr0 vrsl vrsh p1x p2x p1xd p2xd vssa rg_ramp_fast
+* fast-test units on the same phases, selected by FAST
+xfast s3 vr0 vrsl vrsh p1 p2 p1d p2d fast fastb vssa rg_ramp_fast
 
 * estimated wire loads
 xwires s3 vramp vssa rg_ramp_wires
@@ -27,7 +27,7 @@ xwires s3 vramp vssa rg_ramp_wires
 * ramp op-amp, 8 uA tail and 20 uA second stage
 .subckt rg_ota_ramp inp inn out vdda vssa ib
 * 0.8 pF Miller and 20 kohm for the fast-test step, 16 Cs3 units on the summing node
-xamp inp inn out vdda vssa ib rg_ota ntail=16 nout=40 cc=0.8p rz=20k
+xamp inp inn out vdda vssa ib rg_ota ntail=16 nout=64 cc=0.8p rz=20k
 .ends rg_ota_ramp
 
 * Ci3 and its reset
@@ -52,22 +52,29 @@ xci15 s3 vramp cap_cmim w=40.77u l=40.77u
 
 * ramp reset, 4/0.6
 xmrst s3 rstr vramp vssa sg13_hv_nmos w=4u l=0.6u
+
+* summing-node capacitor, 2 pF: takes the kick of a fast-test step, so the op-amp ends its slew before the decision
+xcsum s3 vssa cap_cmim w=36.5u l=36.5u
 .ends rg_ramp_integrator
 
 * Cs3 unit and its switches
 .subckt rg_ramp_step s3 vr0 vrsl vrsh p1 p2 p1d p2d vssa
 * Cs3 unit, 8.11 um square is 0.100 pF at tt: 38 fC a step from VRSH - VRSL
-xcs0 lp0 rp0 cap_cmim w=8.11u l=8.11u
+xcs0 lp rp cap_cmim w=8.11u l=8.11u
 * summing-node side opens first, 0.5/0.6 keeps its channel charge near 1.5 fC
-xmr1_0 rp0 p1 vr0 vssa sg13_hv_nmos w=0.5u l=0.6u
-xmr2_0 rp0 p2 s3 vssa sg13_hv_nmos w=0.5u l=0.6u
-xml1_0 lp0 p1d vrsh vssa sg13_hv_nmos w=1u l=0.6u
-xml2_0 lp0 p2d vrsl vssa sg13_hv_nmos w=1u l=0.6u
+xmr1 rp p1 vr0 vssa sg13_hv_nmos w=0.5u l=0.6u
+xmr2 rp p2 s3 vssa sg13_hv_nmos w=0.5u l=0.6u
+xml1 lp p1d vrsh vssa sg13_hv_nmos w=1u l=0.6u
+xml2 lp p2d vrsl vssa sg13_hv_nmos w=1u l=0.6u
 .ends rg_ramp_step
 
-* fast-test units, parked on VRSH and VR0 while FAST is low
-* The fifteen units share one set of switches, each fifteen unit switches wide.
-.subckt rg_ramp_fast s3 vr0 vrsl vrsh p1x p2x p1xd p2xd vssa
+* fifteen fast-test Cs3 units and their switches
+* Each phase switch reaches its reference or the summing node through a switch
+* held by FAST, which is static for a whole conversion. With FAST low the nodes
+* between the two switches are parked on VSSA: the phases still toggle the
+* units there, but no charge reaches VR0, VRSL, VRSH or the summing node, the
+* unit's step keeps its own switch charge, and no node floats.
+.subckt rg_ramp_fast s3 vr0 vrsl vrsh p1 p2 p1d p2d fast fastb vssa
 xcs1 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs2 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs3 lpf rpf cap_cmim w=8.11u l=8.11u
@@ -83,10 +90,25 @@ xcs12 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs13 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs14 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs15 lpf rpf cap_cmim w=8.11u l=8.11u
-xmr1_f rpf p1x vr0 vssa sg13_hv_nmos w=7.5u l=0.6u ng=15
-xmr2_f rpf p2x s3 vssa sg13_hv_nmos w=7.5u l=0.6u ng=15
-xml1_f lpf p1xd vrsh vssa sg13_hv_nmos w=15u l=0.6u ng=15
-xml2_f lpf p2xd vrsl vssa sg13_hv_nmos w=15u l=0.6u ng=15
+
+* phase switches, 12 and 24 unit widths for 15 units behind a FAST switch
+xmr1 rpf p1 rp1 vssa sg13_hv_nmos w=6u l=0.6u ng=2
+xmr2 rpf p2 rp2 vssa sg13_hv_nmos w=6u l=0.6u ng=2
+xml1 lpf p1d lp1 vssa sg13_hv_nmos w=12u l=0.6u ng=4
+xml2 lpf p2d lp2 vssa sg13_hv_nmos w=12u l=0.6u ng=4
+
+* FAST switches, as wide as the phase switch in series
+xsr1 rp1 fast vr0 vssa sg13_hv_nmos w=6u l=0.6u ng=2
+xsr2 rp2 fast s3 vssa sg13_hv_nmos w=6u l=0.6u ng=2
+xsl1 lp1 fast vrsh vssa sg13_hv_nmos w=12u l=0.6u ng=4
+xsl2 lp2 fast vrsl vssa sg13_hv_nmos w=12u l=0.6u ng=4
+
+* parking switches, 4/0.6, 1.2 kohm: a phase switch's charge must not pull
+* its parked node below ground, where the FAST switch beside it would open
+xpr1 rp1 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
+xpr2 rp2 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
+xpl1 lp1 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
+xpl2 lp2 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
 .ends rg_ramp_fast
 
 * estimated wire loads of rg_ramp

@@ -5,7 +5,7 @@ import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / name for name in ("rg_logic.sv", "rg_sequencer.sv", "rg_counter.sv", "rg_results.sv")]
+RTL = [ROOT / "rtl" / name for name in ("rg_logic.sv", "rg_sequencer.sv", "rg_counter.sv", "rg_results.sv", "rg_clock_gate.sv")]
 BENCH = ROOT / "tests/cases/rg_logic_tb.sv"
 RESET_LINE = re.compile(r"^reset: (.*) unknown output bits (in reset|after release)$", re.MULTILINE)
 

@@ -11,6 +11,10 @@ module rg_cosim (
 );
 
     logic        rst1, rst2, smp, drv, selr, selx, rstr, clr, fastq;
+    // The deck builds the ramp clock from rstr with the kit's transistor cell
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        ramp_clock;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [10:0] code;
     logic        ovf, under, done;
 
@@ -21,7 +25,7 @@ module rg_cosim (
         .fast(din[3]),
         .sel(din[2:1]),
         .trip(din[0]),
-        .rst1, .rst2, .smp, .drv, .selr, .selx, .rstr, .clr, .fastq,
+        .rst1, .rst2, .smp, .drv, .selr, .selx, .rstr, .clr, .fastq, .ramp_clock,
         .code, .ovf, .under, .done
     );
 

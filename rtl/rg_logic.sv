@@ -16,6 +16,7 @@ module rg_logic (
     output logic        rstr,
     output logic        clr,
     output logic        fastq,
+    output logic        ramp_clock,
     output logic [10:0] code,
     output logic        ovf,
     output logic        under,
@@ -38,6 +39,13 @@ module rg_logic (
         .count_clear, .count_enable,
         .store, .store_ovf, .store_under, .results_clear, .phase,
         .rst1, .rst2, .smp, .drv, .selr, .selx, .rstr, .clr, .fastq, .done
+    );
+
+    // clock the ramp and comparator only in RAMP
+    rg_clock_gate ramp_gate (
+        .clk,
+        .enable(!rstr),
+        .gclk(ramp_clock)
     );
 
     rg_counter counter (

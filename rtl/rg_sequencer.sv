@@ -44,7 +44,7 @@ module rg_sequencer (
     localparam logic [3:0] HOLD_LAST = 4'd1;
     localparam logic [3:0] RST1_OPEN = 4'd13;
     localparam logic [3:0] RST2_OPEN = 4'd14;
-    localparam logic [3:0] TRIP_LATENCY = 4'd2;
+    localparam logic [3:0] TRIP_LATENCY = 4'd3;
     localparam logic [10:0] LAST_NORMAL = 11'd2047;
     localparam logic [10:0] LAST_FAST = 11'd128;
 
@@ -93,8 +93,10 @@ module rg_sequencer (
     assign accept = (state == IDLE) && start_sync && !start_last;
     assign last_count = fastq ? LAST_FAST : LAST_NORMAL;
 
-    // The counter starts TRIP_LATENCY cycles into RAMP, so its value when the
-    // synchronised trip is seen is the count of the decision that tripped.
+    // The ramp clock first rises one cycle into RAMP and the comparator decides
+    // at its falling edge. The counter starts TRIP_LATENCY cycles into RAMP, so
+    // its value when the synchronised trip is seen is the count of the decision
+    // that tripped, and the first decision after the release counts 0.
     assign finish = (state == RAMP)
                  && (trip_sync || (step == TRIP_LATENCY && count == last_count));
     assign count_clear = (state != RAMP);

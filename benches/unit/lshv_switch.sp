@@ -1,4 +1,4 @@
-rg_lshv switching, 1 pF loads, VDDD-absent state
+rg_lshv switching, heaviest loads, VDDD-absent state
 
 * supplies
 vdda vdda 0 {vdd}
@@ -10,21 +10,21 @@ vstim stim 0 pulse(0 {vddd} 50n 1n 1n 62.5n 125n)
 rstim stim stimr 1k
 xbuf in stimr vddd 0 sg13g2_buf_1
 xdetect absent vdda vddd 0 rg_lshv_detect
-xdut in out outb absent vdda vddd 0 rg_lshv
-cout out 0 1p
-coutb outb 0 1p
+xdut in out outb absent vdda vddd 0 rg_lshv wp=1u
+cout out 0 130f
+coutb outb 0 130f
 
 * second instance loses VDDD while its input is high
 vin2 stim2 0 pwl(0 0 0.5u 0 0.501u {vddd})
 xbuf2 in2 stim2 vddd2 0 sg13g2_buf_1
 xdetect2 absent2 vdda vddd2 0 rg_lshv_detect
-xabs in2 out2 outb2 absent2 vdda vddd2 0 rg_lshv
-cout2 out2 0 1p
-coutb2 outb2 0 1p
+xabs in2 out2 outb2 absent2 vdda vddd2 0 rg_lshv wp=1u
+cout2 out2 0 130f
+coutb2 outb2 0 130f
 
 .option method=gear reltol=1e-4
 .save v(in) v(out) v(outb) v(out2) v(outb2) i(vdda) i(vddd) i(vddd2)
-.tran 0.05n 2u
+.tran 0.1n 2u
 
 * delays, edges, currents and states
 .meas tran tpd_rise trig v(in) val={vddd/2} rise=2 targ v(out) val={vdd/2} rise=2

@@ -7,7 +7,7 @@ module rg_logic_tb;
     localparam real PERIOD = 125.0;
     localparam int LAST_NORMAL = 2047;
     localparam int LAST_FAST = 128;
-    localparam int LATENCY = 2;
+    localparam int LATENCY = 3;
     localparam int MAX_CYCLES = 3 * (34 + LAST_NORMAL + 1 + LATENCY) + 1;
     localparam int NONE = -1;
 
@@ -17,13 +17,13 @@ module rg_logic_tb;
     logic        fast = 1'b0;
     logic [1:0]  sel = 2'd0;
     logic        trip;
-    logic        rst1, rst2, smp, drv, selr, selx, rstr, clr, fastq;
+    logic        rst1, rst2, smp, drv, selr, selx, rstr, clr, fastq, ramp_clock;
     logic [10:0] code;
     logic        ovf, under, done;
 
     rg_logic dut (
         .clk, .rst_n, .start, .fast, .sel, .trip,
-        .rst1, .rst2, .smp, .drv, .selr, .selx, .rstr, .clr, .fastq,
+        .rst1, .rst2, .smp, .drv, .selr, .selx, .rstr, .clr, .fastq, .ramp_clock,
         .code, .ovf, .under, .done
     );
 
@@ -45,10 +45,13 @@ module rg_logic_tb;
     endtask
 
     // Behavioural comparator: the SR latch sets a chosen time after the start
-    // of RAMP and clears on clr, or the output is stuck high.
+    // of RAMP, or just after a chosen falling edge of the ramp clock (the
+    // decisions, counted from 0), and clears on clr, or the output is stuck high.
     int  trip_cycle [0:2];
     real trip_offset [0:2];
     bit  trip_stuck = 1'b0;
+    bit  by_decision = 1'b0;
+    int  trip_decision [0:2];
     logic trip_latch = 1'b0;
     int  ramp_phase;
     real trip_delay;
@@ -60,7 +63,17 @@ module rg_logic_tb;
             @(negedge rstr);
             if (rst_n) begin
                 ramp_phase = selx ? 2 : (selr ? 1 : 0);
-                if (trip_cycle[ramp_phase] != NONE) begin
+                if (by_decision && trip_decision[ramp_phase] != NONE) begin
+                    fork
+                        begin
+                            repeat (trip_decision[ramp_phase] + 1) @(negedge ramp_clock);
+                            #5 trip_latch = 1'b1;
+                        end
+                        @(posedge rstr);
+                        @(negedge rst_n);
+                    join_any
+                    disable fork;
+                end else if (!by_decision && trip_cycle[ramp_phase] != NONE) begin
                     trip_delay = trip_cycle[ramp_phase] * PERIOD + trip_offset[ramp_phase];
                     fork
                         #(trip_delay) trip_latch = 1'b1;
@@ -131,17 +144,19 @@ module rg_logic_tb;
                 under_expected[phase] = 1'b0;
                 ramp_cycles[phase] = last + 1 + LATENCY;
             end else begin
+                // The first decision falls in cycle 1 of RAMP, so a trip in
+                // cycle n is decision n - 1, and a trip before it counts 0.
                 seen = $rtoi((trip_cycle[phase] * PERIOD + trip_offset[phase]) / PERIOD);
-                if (seen > last) begin
+                if (seen > last + 1) begin
                     code_expected[phase] = last;
                     ovf_expected[phase] = 1'b1;
                     under_expected[phase] = 1'b0;
                     ramp_cycles[phase] = last + 1 + LATENCY;
                 end else begin
-                    code_expected[phase] = seen;
+                    code_expected[phase] = (seen == 0) ? 0 : seen - 1;
                     ovf_expected[phase] = 1'b0;
-                    under_expected[phase] = (seen == 0);
-                    ramp_cycles[phase] = seen + 1 + LATENCY;
+                    under_expected[phase] = (seen <= 1);
+                    ramp_cycles[phase] = seen + LATENCY;
                 end
             end
         end
@@ -165,6 +180,12 @@ module rg_logic_tb;
               $sformatf("%s: SEL=3 code=%0d ovf=%b under=%b", name, code, ovf, under));
         sel = 2'd0;
     endtask
+
+    // ramp clock pulses, one a RAMP cycle and none outside
+    int ramp_clock_pulses = 0;
+
+    always @(posedge ramp_clock)
+        ramp_clock_pulses++;
 
     // switch edges of one phase against the sequence table
     controls_t trace [0:MAX_CYCLES];
@@ -223,6 +244,7 @@ module rg_logic_tb;
         start = 1'b0;
         repeat (4) @(posedge clk);
         fast = fast_level;
+        ramp_clock_pulses = 0;
         #37 start = 1'b1;
         @(posedge clk);
         @(posedge clk);
@@ -259,6 +281,9 @@ module rg_logic_tb;
         end
         check(mismatches == 0, $sformatf("%s: every cycle matches the sequence table (%0d mismatches)",
                                          name, mismatches));
+        check(ramp_clock_pulses == ramp_cycles[0] + ramp_cycles[1] + ramp_cycles[2],
+              $sformatf("%s: %0d ramp clock pulses for %0d RAMP cycles", name, ramp_clock_pulses,
+                        ramp_cycles[0] + ramp_cycles[1] + ramp_cycles[2]));
         check_sequence(name, total);
         check_results(name);
 
@@ -334,16 +359,24 @@ module rg_logic_tb;
         convert("edge", 1'b1, NONE, NONE, 1'b1);
 
         // no trip in R, trip at the last decision in X, normal mode
-        plan(90, 40.0, NONE, 0.0, 2047, 40.0);
+        plan(90, 40.0, NONE, 0.0, 2048, 40.0);
         convert("overflow normal", 1'b0, NONE, NONE, 1'b1);
 
         // no trip at all, fast-test
         plan(NONE, 0.0, NONE, 0.0, NONE, 0.0);
         convert("overflow fast", 1'b1, NONE, NONE, 1'b1);
 
-        // last fast count, one past it, first decision
-        plan(128, 40.0, 129, 40.0, 0, 40.0);
+        // last fast count, one past it, a trip already high at the release
+        plan(129, 40.0, 130, 40.0, 0, 40.0);
         convert("fast limits", 1'b1, NONE, NONE, 1'b1);
+
+        // counter start: the first decision after the release counts 0 with
+        // UNDER, the second counts 1, the last fast decision counts 128
+        plan(1, 67.5, 2, 67.5, 129, 67.5);
+        trip_decision = '{0, 1, 128};
+        by_decision = 1'b1;
+        convert("counter start", 1'b1, NONE, NONE, 1'b1);
+        by_decision = 1'b0;
 
         // comparator stuck high
         plan(NONE, 0.0, NONE, 0.0, NONE, 0.0);
