@@ -103,8 +103,11 @@ rg_ramp
 -------
 
 Switched-capacitor ramp integrator, Ci3 40 pF, Cs3 0.1 pF and 15 more Cs3
-units for fast-test, which share one set of switches fifteen units wide. The
-step is charged on p1 and transferred on p2.
+units for fast-test. The fast-test units share the normal unit's phases
+through switches held by FAST, which is static for a whole conversion; with
+FAST low their switch nodes are parked on VSSA. The step is charged on p1 and
+transferred on p2. A 2 pF capacitor on the summing node takes the kick of a
+fast-test step.
 
 ========== ===== ===========================================
 Port       Dir   Use
@@ -114,10 +117,10 @@ vr0        ref   0.350 V, ramp start and op-amp reference
 vrsl       ref   0.600 V
 vrsh       ref   0.980 V
 rstr       in    Ci3 reset closed (ramp held at VR0)
+fast       in    VDDA-level fast-test enable, static
+fastb      in    its complement
 p1 p2      in    non-overlapping phases, summing-node side switches
 p1d p2d    in    delayed phases, plate side switches
-p1x p2x    in    fast-test units' phases (parked in p1 when FAST is low)
-p1xd p2xd  in    delayed fast-test units' phases
 ib         in    bias of the ramp op-amp
 vdda       sup   analog supply
 vssa       sup   analog ground
@@ -126,21 +129,27 @@ vssa       sup   analog ground
 rg_comp
 -------
 
-Preamplifier with offset storage, latch and SR latch. The preamplifier sees
-the inputs through two 0.1 pF capacitors. The decision is taken at each
-rising edge of ``lat``. While ``lat`` is then high, the capacitors' preamplifier
-plates are reset to one bias level and the inp capacitor samples inn, so the
-NMOS pair always works at that level and its offset no longer follows the
-input level. ``trip`` goes high at the first decision with inp above inn and
-stays high until ``clr``.
+Preamplifier with offset storage, latch and SR latch, timed by rg_clkgen's
+phases. The preamplifier sees the inputs through two 0.1 pF capacitors. In
+the p1 half their preamplifier plates are reset to one bias level and, from
+p1d, the inp capacitor samples inn; in the p2 half (from p2d) it sits on inp.
+The latch decides at the falling clock edge, while ``lat`` is high, before
+the plates return to the bias level. So the NMOS pair always works at one
+level, and its offset does not follow the input level. With the clock
+stopped the comparator holds its stop state: latch in reset, plates in offset
+storage, bias on. ``trip`` goes high at the first decision with inp above inn
+and stays high until ``clr``.
 
 ========== ===== ===========================================
 Port       Dir   Use
 ========== ===== ===========================================
 inp        in    ramp (VRAMP)
 inn        in    held value (VHOLD)
-lat        in    latch clock
-clr        in    SR latch clear, high in ARM
+p1         in    plate reset
+p1d p1db   in    inp capacitor to inn, and its complement
+p2d p2db   in    inp capacitor to inp, and its complement
+lat        in    latch clock, decision while high
+clr        in    SR latch clear, high outside RAMP
 trip       out   VDDA-level trip
 vdda       sup   analog supply
 vssa       sup   analog ground
@@ -150,19 +159,18 @@ ib         in    bias, 0.5 uA sunk by rg_bias
 rg_clkgen
 ---------
 
-Non-overlapping phases from the 8 MHz clock in the VDDA domain. p1 lies
-inside the high half of ``clk`` and p2 inside the low half. A delayed phase
-falls 1.97 to 2.50 ns after its own phase, and the opposite phase rises 3.22
-to 4.37 ns after that (unit bench ``benches/unit/clkgen_phases.sp`` at
-ff_hot, tt and ss_cold). The slow delays are a minimum inverter into an
-80 fF cap_cmim, so no output is pushed past a rail. ``lat`` rises a few ns after ``clk`` rises and falls
-with it, so the comparator decides while the ramp is still.
-
-The ramp's phases stop while ``rstr`` is high, that is outside RAMP: p1 and
-p1d stay high, so each Cs3 unit sits charged between VRSH and VR0. ``rstr``
-changes only after a rising edge of ``clk``, while ``clk`` is high, so the
-gate makes no runt phase at either end of a ramp. ``lat`` keeps running,
-because the comparator stores its offset after every decision.
+Non-overlapping phases from the gated clock in the VDDA domain, four NOR
+gates and three clock inverters. p2 lies inside the high half of ``clk`` and
+p1 inside the low half. Each phase waits for the other half's delayed phase
+to fall, and each delayed phase follows its own phase by one or two
+inverters, so every gap comes from gate delays. ``lat`` is high from the
+falling edge of ``clk`` until p1d rises. The clock reaches the VDDA domain
+only in RAMP: stopped low, it holds p1 and p1d high and ``lat`` low, the
+comparator's stop state. Unit bench ``benches/unit/clkgen_phases.sp``: the
+gap between a delayed phase falling and the opposite phase rising is 1.10 to
+1.48 ns at ff_hot, tt and ss_cold, above each opening phase's own 0.5 to
+0.6 ns fall, and the last edge of a transition comes 3.2 to 4.3 ns after the
+1.2 V clock edge.
 
 The switch order needs both switches of one phase off before either switch of
 the other phase turns on, or VRSH and VRSL meet through a Cs3 plate. The
@@ -172,13 +180,10 @@ charge is set by the plate-side switch alone.
 ========== ===== ===========================================
 Port       Dir   Use
 ========== ===== ===========================================
-clk        in    VDDA-level clock
-fast       in    VDDA-level fast-test enable
-rstr       in    ramp reset, stops the clock while high
+clk        in    VDDA-level gated clock
 p1 p2      out   phases
 p1d p2d    out   delayed phases
-p1x p2x    out   p1 or not fast, p2 and fast
-p1xd p2xd  out   p1d or not fast, p2d and fast
+p1db p2db  out   complements of the delayed phases
 lat        out   comparator latch clock
 vdda       sup   analog supply
 vssa       sup   analog ground
@@ -187,13 +192,15 @@ vssa       sup   analog ground
 rg_lshv
 -------
 
-1.2 V to VDDA level shifters with output drivers. ``rg_lshv`` has both
+1.2 V to VDDA level shifters, each output straight from the latch.
+``rg_lshv`` has both
 outputs and serves the controls whose switches need a complement (smp, drv,
-selr, selx). ``rg_lshv1`` has one output and serves the rest. One
+selr, selx, fast). ``rg_lshv1`` has one output and serves the rest. One
 ``rg_lshv_detect`` per circuit tells every shifter that VDDD is absent, and
 then each ``out`` is low and each ``outb`` high. The detector draws about
-0.7 uA at tt with VDDD present. Each output drives up to 1 pF of switch
-gates.
+0.7 uA at tt with VDDD present. The parameter ``wp`` sets the pull-up
+width: 0.3 um for loads up to 50 fF a side, 1 um up to 130 fF and for the
+clock.
 
 ========== ===== ===========================================
 Port       Dir   Use

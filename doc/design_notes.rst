@@ -590,3 +590,22 @@ inner nodes. It cut the trip dip to -0.16 V, but the clamp did not hold gp
 (-0.38 V; 3.98 V across the clamp), and the latch outputs then rose 0.26 V
 above VDDA at reset (3.856 V on the dummy inverter). The attempt was taken
 out; the item stays open.
+
+Run cost of the second revision
+-------------------------------
+
+One run of ``.ci/run`` in a fresh clone of commit 2dabd15 (8 cores, eight
+ngspice runs at a time, one thread each) took 42 minutes and 177
+CPU-minutes. Every whole-circuit row gave its figure, and none of its 70
+ngspice runs stopped with 'timestep too small'; the conversion at tt
+took 2,504 s (1,942 ramp cycles at 198 points a ramp cycle, 1.29 s a ramp
+cycle, 311 PSP devices), the hold bench at ff_hot 2,350 s (195 points a
+held cycle), an accuracy run 89 to 132 s (111 to 120 points a cycle) and a
+fast-test run 138 to 320 s (241 to 308 points a ramp cycle).
+
+The hold deck misses its 120 points a held cycle: its gated clock runs
+through all 2,048 ramp cycles, each with the clock generator's and the
+comparator's bursts, and its largest step is 2 ns. Over its first 60 us at
+ff_hot a 5 ns step gave 150 points a cycle and a 10 ns step 143, against
+180 at 2 ns, for 6 % less wall time; neither is compared with a reference
+run yet, so the deck keeps 2 ns.

@@ -227,37 +227,37 @@ README.
      - a comparator stopped outside RAMP restarts into a false decision: with its latch clock high the last decision survives to the next ramp, with its plates floating the first offset storage starts far from vb
      - blocks conversion_fast and conversion_typ
      - the clock is gated in the 1.2 V domain and rg_clkgen stops with p1 and p1d high and lat low: latch in reset, plates reset to vb, the inp capacitor on inn, bias on; the first rising edge releases it into its amplify half, and the counter starts at the first decision after the release (the sequencer's trip latency is 3)
-     - ``benches/unit/decision_path.sp`` at tt, ss_cold and ff_hot: the plate sits within 0.003 mV of vb after 0.7 us stopped with the held input moved by 1 V, and every decision after the restart is right; the logic testbench case "counter start" (trips at the first, second and 129th decision give code 0 with UNDER, 1 and 128); fast-test at tt stores N0 = 4 at 6 and 7 pF
+     - ``benches/unit/decision_path.sp`` at tt, ss_cold and ff_hot: the plate sits within 0.003 mV of vb after 0.7 us stopped with the held input moved by 1 V, and every decision after the restart is right; the logic testbench case "counter start" (trips at the first, second and 129th decision give code 0 with UNDER, 1 and 128); in the CI run of commit 2dabd15 no run set UNDER, fast-test stored N0 = 4, 2 and 6 at tt, ss_cold and ff_hot, and the normal conversion at tt N0 = 100
    * - 37
      - the fast-test target "settled to a tenth of a normal step" needs about 138 ns of settling and cost 60 degrees of ramp margin in the one recorded attempt
      - risks phase_margin_ramp
      - the target is the one the ratio needs: the residual at the decision the same within 1.5 mV over 0.35 to 2.3 V; a 2 pF summing-node capacitor takes the kick of the sixteen-unit step, and the second stage runs at 64 units
-     - ``benches/unit/ramp_fast.sp`` (bench-pulse phases): the residual at the decision spreads 0.62, 0.91 and 0.51 mV over 0.35 to 2.3 V at tt, ss_cold and ff_hot; stab_ramp at tt keeps 64.0 degrees in the worst configuration; N0 in fast-test at the three corners in the CI run
+     - ``benches/unit/ramp_fast.sp`` (bench-pulse phases): the residual at the decision spreads 0.62, 0.91 and 0.51 mV over 0.35 to 2.3 V at tt, ss_cold and ff_hot; stab_ramp keeps 62.5 degrees at worst (ff_hot); in the CI run fast-test stores N0 = 2 at ss_cold, where the residual's mean is 47 mV, below the 3 to 9 aimed at, so the item stays open (pending ramp-fast-settling)
    * - 38
      - the budgets of 250 points a ramp cycle and 300 devices gave a 52-minute conversion
      - risks conversion_typ and supply_current_typ
      - the budget is seconds a ramp cycle, printed by the conversion deck with its points a ramp cycle and device count
-     - the conversion deck prints ``psp_devices``, ``ramp_cycles``, ``points_a_ramp_cycle`` and ``rusage all``; 311 PSP devices in the fast-test deck; 189 points a ramp cycle over the Z ramp (8 to 12 us, tt, default charge tolerance, one run of the conversion deck stopped at 12.5 us)
+     - the conversion deck prints ``psp_devices``, ``ramp_cycles``, ``points_a_ramp_cycle`` and ``rusage all``; 311 PSP devices; in the CI run of commit 2dabd15 the whole conversion at tt took 2,504 s, 198 points and 1.29 s a ramp cycle
    * - 39
      - the CI table summed past its own budget, and the hold bench clocked the comparator in all its 2,100 cycles
      - risks every row
      - the clock is gated in the 1.2 V domain (kit cell sg13g2_lgcp_1), in the product, the accuracy sequence and the hold bench; the hold deck has its own budget of 120 points a held cycle
-     - accuracy at tt: 148 points a cycle against 338 to 343 before; ``time .ci/run``, user plus sys, in the README
+     - accuracy: 111 to 120 points a cycle against 338 to 343 before; hold at ff_hot: 195 points a held cycle, over its 120 (pending run-cost); ``time .ci/run`` on commit 2dabd15: 177 CPU-minutes
    * - 40
      - CI took 103 minutes and 570 CPU-minutes on 8 cores and cannot finish on 2 cores
      - blocks every landing on a smaller machine
      - the second revision and the budgets; the long benches listed first
-     - ``time .ci/run`` on a fresh clone, in the README
+     - ``time .ci/run`` on a fresh clone of commit 2dabd15: 42 minutes and 177 CPU-minutes on 8 cores; every whole-circuit row ran to its figure
    * - 41
      - ``make stress`` at ff_hot, 3.6 V found 4.12 V and 4.16 V on the first-cut comparator and shifter detector
      - reliability
      - both went with the revised comparator and shifters; the revised comparator has overshoots of its own
-     - ``make stress`` at ff_hot: 3.999 V gate-drain on rg_comp's xmin_p (plate below ground at the start of a ramp), 3.909 V across xmqb_pb and 3.918 V gate-source on rg_lslv's xmin_p (edges of the set-reset latch); open, design notes
+     - ``make stress`` at ff_hot: 4.001 V gate-drain on rg_comp's xmin_p (plate below ground at the start of a ramp), 3.897 V across xmqb_pb and 3.896 V gate-source on rg_lslv's xmin_p (edges of the set-reset latch); open (pending stress-overshoot), design notes
    * - 42
      - the held output droops 1.592 mV of the 2 mV on the schematic, and extraction adds junctions and coupling
      - risks hold_droop_hot after layout
      - layout keeps PMOS and diodes off the held net; the droop printed before and after extraction
-     - hold bench at ff_hot on the schematic in CI; the extracted core is not built yet (pending layout-rg_core)
+     - hold bench at ff_hot on the schematic in CI: +1.383 mV; the extracted core is not built yet (pending layout-rg_core)
    * - 43
      - the whole-circuit decks set a charge tolerance of 1e-15 C against 'timestep too small' stops, at 1.75 times the points
      - costs run time in every whole-circuit bench

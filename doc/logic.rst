@@ -37,7 +37,9 @@ selr       out   phase R, Cr step switch fed VEXH
 selx       out   phase X, EXC and Coff step switches fed their step levels
 rstr       out   ramp held at VR0
 clr        out   comparator SR latch cleared
-fastq      out   latched FAST, to ``rg_clkgen`` and ``rg_ramp``
+fastq      out   latched FAST, to ``rg_ramp``
+ramp_clock out   clock gated to RAMP (kit cell sg13g2_lgcp_1), to the
+                 clock shifter
 code[10:0] out   code of the selected phase
 ovf        out   no trip by the last count plus the latency
 under      out   trip at the first decision
@@ -73,20 +75,24 @@ R     1      0
 X     0      1
 ===== ====== ======
 
-In RAMP the ramp makes one step and the comparator one decision a cycle. The
-trip passes a two-flop synchroniser, so it is seen two cycles after the
-decision that set it. RAMP ends one cycle after the synchronised trip is
-first seen, and the next phase's ARM (or DONE after X) starts at the
-following edge. The counter starts two cycles into RAMP, so its value when
-the trip is seen is the count of the decision that tripped, and a trip at
-the first decision stores 0.
+In RAMP the ramp makes one step and the comparator one decision a cycle.
+``rg_clock_gate`` passes the clock only while RSTR is low: its latch takes
+the enable while the clock is low, so the gated clock first rises one cycle
+into RAMP, and the comparator decides at each of its falling edges. Outside
+RAMP the clock shifter, ``rg_clkgen`` and the comparator are still, and the
+comparator holds its stop state. The trip passes a two-flop synchroniser.
+RAMP ends one cycle after the synchronised trip is first seen, and the next
+phase's ARM (or DONE after X) starts at the following edge. The counter
+starts three cycles into RAMP, so its value when the trip is seen is the
+count of the decision that tripped; the first decision after the release
+counts 0, and a trip at it stores 0 with UNDER.
 
 ======================= ================== ==================
 Case                    Normal (FAST low)  Fast-test
 ======================= ================== ==================
 counts                  0 to 2047          0 to 128
-RAMP cycles, trip at n  n + 3              n + 3
-RAMP cycles, no trip    2050               131
+RAMP cycles, trip at n  n + 4              n + 4
+RAMP cycles, no trip    2051               132
 stored code, no trip    2047               128
 ======================= ================== ==================
 
@@ -156,7 +162,7 @@ The port order of ``rg_logic`` is:
 .. code-block:: text
 
    clk rst_n start fast sel1 sel0 trip
-   rst1 rst2 smp drv selr selx rstr clr fastq
+   rst1 rst2 smp drv selr selx rstr clr fastq rclk
    done ovf under code10 .. code0
    n0_10 .. n0_0 nr_10 .. nr_0 nx_10 .. nx_0
    ovf0 ovfr ovfx und0 undr undx vddd vss
@@ -174,8 +180,10 @@ It compares every control with the sequence table cycle by cycle, lists the
 switch edges of each phase, and reads all three results through the read
 port. Its cases are a normal conversion, trips 0.3 ns either side of a clock
 edge, OVF in both modes, the last fast count, a trip at the first decision,
+the counter's start (trips at the first, second and 129th decision),
 a trip stuck high, START pulsed while busy, START held past DONE, FAST
-toggled in a conversion, and a reset in the RAMP of phase R. It also counts
+toggled in a conversion, and a reset in the RAMP of phase R. It counts the gated clock's pulses in each
+conversion against the RAMP cycles, and it counts
 the output bits that are X or Z in reset and after it.
 
 The signoff bench ``logic`` (``benches/logic.py``) runs the same testbench in
