@@ -8,9 +8,11 @@ save i(vdda) i(vmpr) i(vmpo) v(done) v(xtop.vhold) v(xtop.vramp) v(xtop.smp_h) v
 * restore trtol where XSPICE lowers it for its A devices
 set xtrtol=7
 
-* count the PSP devices of the expanded deck
+* count the PSP MOS devices of the expanded deck; the other OSDI devices are
+* the kit's R3 resistors
 listing e > listing.txt
-shell echo "psp_devices `grep -c -E '^ *[0-9]+ *: *n\.' listing.txt`"
+shell echo "psp_devices `grep -c -E '^ *[0-9]+ *: *n\.[^ ]*_[np]mos ' listing.txt`"
+shell echo "osdi_devices `grep -c -E '^ *[0-9]+ *: *n\.' listing.txt`"
 
 * convert until DONE
 set stop_value = $&tstop_s
@@ -46,10 +48,13 @@ let under_r = v(undr)[last] gt 0.6
 let under_x = v(undx)[last] gt 0.6
 print done_level n0 nr nx ovf_z ovf_r ovf_x under_z under_r under_x
 
-* cost of a ramp cycle, each RAMP lasting its code and four cycles
+* cost of a ramp cycle: the time points while RSTR is low after start-up,
+* over the ramp cycles, each RAMP lasting its code and four cycles
+let inramp = (v(xtop.rstr_h) lt 1) * (time gt 3u)
+let ramp_points = mean(inramp)*length(inramp)
 let ramp_cycles = n0 + nr + nx + 12
-let points_a_ramp_cycle = points/ramp_cycles
-print ramp_cycles points_a_ramp_cycle
+let points_a_ramp_cycle = ramp_points/ramp_cycles
+print ramp_points ramp_cycles points_a_ramp_cycle
 
 * form Cx only once DONE has risen
 if done_level > 0.6

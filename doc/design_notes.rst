@@ -541,8 +541,9 @@ comparator. Those stages are gone in the second revision. Runs of the
 revised decks, one ngspice thread each, at tt:
 
 - fast-test at 6.0 pF, from the run folder of ``signoff sim
-  signoff/raven_gauge.toml fasttest --corner tt``: at 1e-15 C 408 points a
-  ramp cycle and 337 s; at ngspice's default 280 points a ramp cycle and
+  signoff/raven_gauge.toml fasttest --corner tt``, the whole run's points
+  over its ramp cycles: at 1e-15 C 408 points a ramp cycle and 337 s; at
+  ngspice's default 280 points a ramp cycle and
   208 s, with the same codes (N0 4, Nr 78, Nx 29) and cx_error_fF 5.15;
 - fast-test at 7.0 pF: at 1e-15 C the run stopped with 'timestep too small'
   at 31.75 us, at a falling edge of the 8 MHz clock, inside the kit's
@@ -568,7 +569,7 @@ each from its own run folder: a charge tolerance of 1e-15 C ran through
 (147 points a cycle), 3e-15 C ran through (127), trtol 1 ran through (162),
 and 50 fF on the logic's clock net and on the gated clock ran through at
 the default (119 points a cycle, 103 s). The fast-test at 7.0 pF ran through
-at 3e-15 C, at 320 points a ramp cycle. The decks keep the default tolerance,
+at 3e-15 C, at 320 points a ramp cycle (counted the same way). The decks keep the default tolerance,
 and rg_top and the benches now carry the clock nets' wire, about 50 fF each:
 the gated clock's route from the logic in rg_top, and the logic's clock net
 in the bench sequences.
@@ -596,12 +597,22 @@ Run cost of the second revision
 
 One run of ``.ci/run`` in a fresh clone of commit 2dabd15 (8 cores, eight
 ngspice runs at a time, one thread each) took 42 minutes and 177
-CPU-minutes. Every whole-circuit row gave its figure, and none of its 70
-ngspice runs stopped with 'timestep too small'; the conversion at tt
-took 2,504 s (1,942 ramp cycles at 198 points a ramp cycle, 1.29 s a ramp
-cycle, 311 PSP devices), the hold bench at ff_hot 2,350 s (195 points a
-held cycle), an accuracy run 89 to 132 s (111 to 120 points a cycle) and a
-fast-test run 138 to 320 s (241 to 308 points a ramp cycle).
+CPU-minutes, and one of daca0a6 (the same circuit and benches, empty HOME)
+41 minutes and 172 CPU-minutes with the same value for every row. Every
+whole-circuit row gave its figure, and none of the 70 ngspice runs of either
+stopped with 'timestep too small'. In the run of daca0a6 the conversion at
+tt took 2,504 s (1,942 ramp cycles, 1.29 s a ramp cycle with the cycles
+outside RAMP counted in; 307 PSP MOS and 4 R3 resistors), the hold bench at
+ff_hot 2,350 s (195 points a held cycle), an accuracy run 89 to 132 s (111
+to 120 points a cycle) and a fast-test run 138 to 320 s.
+
+The decks first printed the whole run's points over the ramp cycles as
+points a ramp cycle: 198 for the conversion and 241 to 308 for fast-test,
+where a third of the cycles lie outside RAMP. Counted while RSTR is low
+(from the waveforms that run saved, and printed by the deck since), a ramp
+cycle takes 192 points in the conversion and 179 to 192 in fast-test, and a
+cycle outside RAMP 85 to 90. The device count first counted every OSDI
+device as PSP (311); 307 are PSP MOS and 4 the kit's R3 resistors.
 
 The hold deck misses its 120 points a held cycle: its gated clock runs
 through all 2,048 ramp cycles, each with the clock generator's and the

@@ -237,17 +237,17 @@ README.
      - the budgets of 250 points a ramp cycle and 300 devices gave a 52-minute conversion
      - risks conversion_typ and supply_current_typ
      - the budget is seconds a ramp cycle, printed by the conversion deck with its points a ramp cycle and device count
-     - the conversion deck prints ``psp_devices``, ``ramp_cycles``, ``points_a_ramp_cycle`` and ``rusage all``; 311 PSP devices; in the CI run of commit 2dabd15 the whole conversion at tt took 2,504 s, 198 points and 1.29 s a ramp cycle
+     - the conversion deck prints ``psp_devices``, ``ramp_cycles``, ``points_a_ramp_cycle`` (points while RSTR is low) and ``rusage all``; 307 PSP MOS; in the CI run of commit daca0a6 the whole conversion at tt took 2,504 s, 192 points a ramp cycle and 1.29 s a ramp cycle with the cycles outside RAMP counted in
    * - 39
      - the CI table summed past its own budget, and the hold bench clocked the comparator in all its 2,100 cycles
      - risks every row
      - the clock is gated in the 1.2 V domain (kit cell sg13g2_lgcp_1), in the product, the accuracy sequence and the hold bench; the hold deck has its own budget of 120 points a held cycle
-     - accuracy: 111 to 120 points a cycle against 338 to 343 before; hold at ff_hot: 195 points a held cycle, over its 120 (pending run-cost); ``time .ci/run`` on commit 2dabd15: 177 CPU-minutes
+     - accuracy: 111 to 120 points a cycle against 338 to 343 before; hold at ff_hot: 195 points a held cycle, over its 120 (pending run-cost); ``time .ci/run`` on commit daca0a6: 172 CPU-minutes
    * - 40
      - CI took 103 minutes and 570 CPU-minutes on 8 cores and cannot finish on 2 cores
      - blocks every landing on a smaller machine
      - the second revision and the budgets; the long benches listed first
-     - ``time .ci/run`` on a fresh clone of commit 2dabd15: 42 minutes and 177 CPU-minutes on 8 cores; every whole-circuit row ran to its figure
+     - ``time .ci/run`` on a fresh clone of commit daca0a6: 41 minutes and 172 CPU-minutes on 8 cores; every whole-circuit row ran to its figure
    * - 41
      - ``make stress`` at ff_hot, 3.6 V found 4.12 V and 4.16 V on the first-cut comparator and shifter detector
      - reliability

@@ -24,9 +24,10 @@ xwires s3 vramp vssa rg_ramp_wires
 * They sit in this file because signoff builds a cell's netlist from its own
 * file and from the cells that it names.
 
-* ramp op-amp, 8 uA tail and 20 uA second stage
+* ramp op-amp, 8 uA tail and 32 uA second stage
 .subckt rg_ota_ramp inp inn out vdda vssa ib
-* 0.8 pF Miller and 20 kohm for the fast-test step, 16 Cs3 units on the summing node
+* 0.8 pF Miller and 20 kohm for the fast-test step, 16 Cs3 units on the summing node;
+* the second stage at 64 units (from 40) for the slew of that step
 xamp inp inn out vdda vssa ib rg_ota ntail=16 nout=64 cc=0.8p rz=20k
 .ends rg_ota_ramp
 
@@ -53,7 +54,9 @@ xci15 s3 vramp cap_cmim w=40.77u l=40.77u
 * ramp reset, 4/0.6
 xmrst s3 rstr vramp vssa sg13_hv_nmos w=4u l=0.6u
 
-* summing-node capacitor, 2 pF: takes the kick of a fast-test step, so the op-amp ends its slew before the decision
+* summing-node capacitor, 2 pF: takes the kick of a fast-test step off the op-amp;
+* with it the residual at the decision spreads 0.5 to 0.9 mV over 0.35 to 2.3 V
+* (benches/unit/ramp_fast.sp at tt, ss_cold and ff_hot)
 xcsum s3 vssa cap_cmim w=36.5u l=36.5u
 .ends rg_ramp_integrator
 
@@ -104,7 +107,7 @@ xsl1 lp1 fast vrsh vssa sg13_hv_nmos w=12u l=0.6u ng=4
 xsl2 lp2 fast vrsl vssa sg13_hv_nmos w=12u l=0.6u ng=4
 
 * parking switches, 4/0.6, 1.2 kohm: a phase switch's charge must not pull
-* its parked node below ground, where the FAST switch beside it would open
+* its parked node below ground, where the FAST switch beside it would conduct
 xpr1 rp1 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
 xpr2 rp2 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
 xpl1 lp1 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u

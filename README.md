@@ -19,7 +19,7 @@ The analog runs on sg13_hv MOS from VDDA (2.7 to 3.6 V). The sequencer, the 11-b
 
 ## Results
 
-Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met stands in `signoff/pending` with its reason. Unless a row says otherwise, each figure comes from one run of `.ci/run` in a fresh clone of commit 2dabd15, on 8 cores with eight ngspice runs at a time, which took 42 minutes and 177 CPU-minutes (user plus sys). That run ended SIGNOFF FAIL only because the pending list still held the rows that it then met (conversion_typ, supply_current_typ, hold_droop_hot) and the stretch row; the list was corrected after it, and the circuit and benches here are those of that commit. No figure is signed off. Every figure is from the schematic, since no block is drawn yet.
+Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met stands in `signoff/pending` with its reason. Unless a row says otherwise, each figure comes from one run of `.ci/run` in a fresh clone of commit daca0a6, on 8 cores with eight ngspice runs at a time and an empty HOME, which ended SIGNOFF OPEN in 41 minutes and 172 CPU-minutes (user plus sys). A run of its parent 2dabd15, with the same circuit and benches, gave the same value for every row. The circuit here is that of daca0a6; since then the conversion deck prints its PSP MOS and its time points in RAMP apart, and some sizing comments name their runs. No figure is signed off. Every figure is from the schematic, since no block is drawn yet.
 
 | Row | Limit | Figure (schematic) | Made by |
 |---|---|---|---|
@@ -43,15 +43,15 @@ The logic bench prints no failures figure yet, because its self-checking bench a
 
 ### Run time
 
-Each whole-circuit bench prints its cost with `rusage all`, and the conversion and fast-test decks print their PSP device count (311) and their time points a ramp cycle. The figures are from the same CI run, eight runs sharing the 8 cores, one thread each.
+Each whole-circuit bench prints its cost with `rusage all`, and the conversion and fast-test decks print their PSP MOS count (307, beside 4 of the kit's R3 resistors) and their time points a ramp cycle, counted while RSTR is low. The figures are from the same CI run, eight runs sharing the 8 cores, one thread each; the points in RAMP were counted from the waveforms that run saved, as the deck now prints them.
 
 | Bench | Clock cycles | Time points a cycle | Wall time | Target |
 |---|---|---|---|---|
 | accuracy (one of 31 runs) | 160 | 111 to 120 | 89 to 132 s | 1 minute |
-| fasttest (one of 6 runs) | 85 to 221 ramp cycles | 241 to 308 a ramp cycle | 138 to 320 s | 3 minutes |
-| conversion at tt, whole | 1,942 ramp cycles of about 2,070 | 198 a ramp cycle, 186 overall | 2,504 s, 1.29 s a ramp cycle | at most 1.5 s a ramp cycle and 50 minutes (goal 1.2 s and 40 minutes) |
+| fasttest (one of 6 runs) | 85 to 221 ramp cycles of 214 to 350 | 179 to 192 a ramp cycle, 85 to 90 outside RAMP | 138 to 320 s | 3 minutes |
+| conversion at tt, whole | 1,942 ramp cycles of about 2,070 | 192 a ramp cycle, 87 outside RAMP | 2,504 s, 1.29 s a ramp cycle with the cycles outside RAMP counted in | at most 1.5 s a ramp cycle and 50 minutes (goal 1.2 s and 40 minutes) |
 | hold at ff_hot, whole, 2 ns step | about 2,100 | 195 | 2,350 s | 120 points a held cycle, 25 minutes |
-| CI, `time .ci/run` | | | 42 minutes, 177 CPU-minutes | at most 60 minutes and 200 CPU-minutes (aim 30 minutes) |
+| CI, `time .ci/run` | | | 41 minutes, 172 CPU-minutes (42 and 177 for 2dabd15) | at most 60 minutes and 200 CPU-minutes (aim 30 minutes) |
 
 The first cut took 503 points a ramp cycle and 139 minutes for a whole conversion; the second revision of the clock and decision path (one switching burst a clock edge, the clock gated to RAMP, ngspice's default charge tolerance) brought every whole-circuit row into CI. The accuracy, fast-test and hold decks still miss their own targets, and CI its aim of 30 minutes; both are on the pending list. The design notes give the measurements behind each step.
 
@@ -63,7 +63,7 @@ The first cut took 503 points a ramp cycle and 139 minutes for a whole conversio
 | last edge of a clock transition after the 1.2 V clock edge | 3.29 ns at tt, 4.33 ns at ss_cold, 3.23 ns at ff_hot (plan: 4 ns) | the same unit bench |
 | comparator decision, 0.5 mV overdrive | 0.96 ns at tt, 1.12 ns at ss_cold, 1.07 ns at ff_hot | `python3 scripts/unit_sim.py benches/unit/decision_path.sp --corner tt` (and ss_cold, ff_hot) |
 | fast-test ramp residual at the decision, spread over 0.35 to 2.3 V | 0.62 mV at tt, 0.91 mV at ss_cold, 0.51 mV at ff_hot | `python3 scripts/unit_sim.py benches/unit/ramp_fast.sp --corner tt` (and ss_cold, ff_hot) |
-| N0 in fast-test at 6.0 pF | 4 at tt, 2 at ss_cold, 6 at ff_hot | fasttest bench, CI run of commit 2dabd15 |
+| N0 in fast-test at 6.0 pF | 4 at tt, 2 at ss_cold, 6 at ff_hot | fasttest bench, CI run of commit daca0a6 |
 | largest VGS, VGD, VDS | HV 4.001 V (VGD, rg_comp's xmin_p), 3.897 V (VDS, rg_comp's xmqb_pb), 3.896 V (VGS, rg_lslv's input PMOS); LV 1.574 V (rg_lslv), at ff_hot, 3.6 V, over four phases | `make stress` |
 
 ## Commands
