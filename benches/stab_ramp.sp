@@ -10,7 +10,8 @@ vvdd vdda 0 {vdd}
 
 * rg_ramp in one switched configuration with its own references, bias and
 * VRAMP load, loop opened between the op-amp output a and VRAMP at b.
-* phase 1 charges Cs3 off the summing node, phase 2 puts it on. The gate levels
+* The unit samples in phase 2 and steps the ramp in phase 1, as in the cell:
+* phase 1 puts Cs3 on the summing node, phase 2 charges it off. The gate levels
 * follow rg_clkgen; FAST is a static level that selects the fast-test units.
 .subckt ramp_config a b vdda phase=2 fast=0 reset=0
 
@@ -33,8 +34,8 @@ xfastbgate fastb stab_gate high={1-fast}
 * rg_ramp, its groups wired as in the cell
 xaramp vr0 s3 a vdda 0 ib_ramp rg_ota_ramp
 xintegrator s3 b rstr 0 rg_ramp_integrator
-xstep s3 vr0 vrsl vrsh p1 p2 p1d p2d 0 rg_ramp_step
-xfast s3 vr0 vrsl vrsh p1 p2 p1d p2d fast fastb 0 rg_ramp_fast
+xstep s3 vr0 vrsl vrsh p2 p1 p2d p1d 0 rg_ramp_step
+xfast s3 vr0 vrsl vrsh p2 p1 p2d p1d fast fastb 0 rg_ramp_fast
 xwires s3 b 0 rg_ramp_wires
 
 * comparator input as the loop table takes it, 0.3 pF, and rg_top's wire load
@@ -47,14 +48,15 @@ ldc s3 b 1g
 
 * configurations
 * step, normal: Cs3 unit on the summing node
-xstep a1 b1 vdda ramp_config phase=2 fast=0 reset=0
+xstep a1 b1 vdda ramp_config phase=1 fast=0 reset=0
 * step, fast-test: all 16 Cs3 units on the summing node
-xfast a2 b2 vdda ramp_config phase=2 fast=1 reset=0
+xfast a2 b2 vdda ramp_config phase=1 fast=1 reset=0
 * between steps: Ci3 alone
-xhold a3 b3 vdda ramp_config phase=1 fast=0 reset=0
-* reset in ARM, between steps and in a fast-test step
-xrst a4 b4 vdda ramp_config phase=1 fast=0 reset=1
-xrstf a5 b5 vdda ramp_config phase=2 fast=1 reset=1
+xhold a3 b3 vdda ramp_config phase=2 fast=0 reset=0
+* reset with the unit off the summing node, and with all 16 units on it, as the
+* stopped clock leaves it in ARM in fast-test
+xrst a4 b4 vdda ramp_config phase=2 fast=0 reset=1
+xrstf a5 b5 vdda ramp_config phase=1 fast=1 reset=1
 
 * loop probes (Tian): series voltage from a to b, current into a
 vi1 b1 a1 dc 0 ac 1

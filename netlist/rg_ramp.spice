@@ -8,11 +8,13 @@ xaramp vr0 s3 vramp vdda vssa ib rg_ota_ramp
 * Ci3 and its reset
 xintegrator s3 vramp rstr vssa rg_ramp_integrator
 
-* Cs3 unit
-xstep s3 vr0 vrsl vrsh p1 p2 p1d p2d vssa rg_ramp_step
+* Cs3 unit: it samples in the comparator's amplify half (p2) and steps the ramp
+* in its offset-storage half (p1), so the ramp settles for a whole clock cycle
+* before the decision that reads it and stands still while the comparator looks
+xstep s3 vr0 vrsl vrsh p2 p1 p2d p1d vssa rg_ramp_step
 
 * fast-test units on the same phases, selected by FAST
-xfast s3 vr0 vrsl vrsh p1 p2 p1d p2d fast fastb vssa rg_ramp_fast
+xfast s3 vr0 vrsl vrsh p2 p1 p2d p1d fast fastb vssa rg_ramp_fast
 
 * estimated wire loads
 xwires s3 vramp vssa rg_ramp_wires
@@ -61,14 +63,15 @@ xcsum s3 vssa cap_cmim w=36.5u l=36.5u
 .ends rg_ramp_integrator
 
 * Cs3 unit and its switches
-.subckt rg_ramp_step s3 vr0 vrsl vrsh p1 p2 p1d p2d vssa
+.subckt rg_ramp_step s3 vr0 vrsl vrsh ps pt psd ptd vssa
+* ps, psd: sample phase and its delayed copy; pt, ptd: transfer phase and its copy
 * Cs3 unit, 8.11 um square is 0.100 pF at tt: 38 fC a step from VRSH - VRSL
 xcs0 lp rp cap_cmim w=8.11u l=8.11u
 * summing-node side opens first, 0.5/0.6 keeps its channel charge near 1.5 fC
-xmr1 rp p1 vr0 vssa sg13_hv_nmos w=0.5u l=0.6u
-xmr2 rp p2 s3 vssa sg13_hv_nmos w=0.5u l=0.6u
-xml1 lp p1d vrsh vssa sg13_hv_nmos w=1u l=0.6u
-xml2 lp p2d vrsl vssa sg13_hv_nmos w=1u l=0.6u
+xmr1 rp ps vr0 vssa sg13_hv_nmos w=0.5u l=0.6u
+xmr2 rp pt s3 vssa sg13_hv_nmos w=0.5u l=0.6u
+xml1 lp psd vrsh vssa sg13_hv_nmos w=1u l=0.6u
+xml2 lp ptd vrsl vssa sg13_hv_nmos w=1u l=0.6u
 .ends rg_ramp_step
 
 * fifteen fast-test Cs3 units and their switches
@@ -77,7 +80,7 @@ xml2 lp p2d vrsl vssa sg13_hv_nmos w=1u l=0.6u
 * between the two switches are parked on VSSA: the phases still toggle the
 * units there, but no charge reaches VR0, VRSL, VRSH or the summing node, the
 * unit's step keeps its own switch charge, and no node floats.
-.subckt rg_ramp_fast s3 vr0 vrsl vrsh p1 p2 p1d p2d fast fastb vssa
+.subckt rg_ramp_fast s3 vr0 vrsl vrsh ps pt psd ptd fast fastb vssa
 xcs1 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs2 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs3 lpf rpf cap_cmim w=8.11u l=8.11u
@@ -95,10 +98,10 @@ xcs14 lpf rpf cap_cmim w=8.11u l=8.11u
 xcs15 lpf rpf cap_cmim w=8.11u l=8.11u
 
 * phase switches, 12 and 24 unit widths for 15 units behind a FAST switch
-xmr1 rpf p1 rp1 vssa sg13_hv_nmos w=6u l=0.6u ng=2
-xmr2 rpf p2 rp2 vssa sg13_hv_nmos w=6u l=0.6u ng=2
-xml1 lpf p1d lp1 vssa sg13_hv_nmos w=12u l=0.6u ng=4
-xml2 lpf p2d lp2 vssa sg13_hv_nmos w=12u l=0.6u ng=4
+xmr1 rpf ps rp1 vssa sg13_hv_nmos w=6u l=0.6u ng=2
+xmr2 rpf pt rp2 vssa sg13_hv_nmos w=6u l=0.6u ng=2
+xml1 lpf psd lp1 vssa sg13_hv_nmos w=12u l=0.6u ng=4
+xml2 lpf ptd lp2 vssa sg13_hv_nmos w=12u l=0.6u ng=4
 
 * FAST switches, as wide as the phase switch in series
 xsr1 rp1 fast vr0 vssa sg13_hv_nmos w=6u l=0.6u ng=2

@@ -39,7 +39,7 @@ vpin_rsl vrslh vrsl 0
 vpin_rsh vrshh vrsh 0
 xaramp vr0 s3 vramp vdda 0 ib_ramp rg_ota_ramp
 xintegrator s3 vramp rstr 0 rg_ramp_integrator
-xstep s3 vr0 vrsl vrsh p1 p2 p1d p2d 0 rg_ramp_step
+xstep s3 vr0 vrsl vrsh p2 p1 p2d p1d 0 rg_ramp_step
 xwires s3 vramp 0 rg_ramp_wires
 ccomp vramp 0 0.3p
 cwire vramp 0 150f
