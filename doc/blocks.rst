@@ -105,9 +105,12 @@ rg_ramp
 Switched-capacitor ramp integrator, Ci3 40 pF, Cs3 0.1 pF and 15 more Cs3
 units for fast-test. The fast-test units share the normal unit's phases
 through switches held by FAST, which is static for a whole conversion; with
-FAST low their switch nodes are parked on VSSA. The step is charged on p1 and
-transferred on p2. A 2 pF capacitor on the summing node takes the kick of a
-fast-test step.
+FAST low their switch nodes are parked on VSSA. The unit samples on p2 and
+steps the ramp on p1, in the comparator's offset-storage half, so each step
+has a whole clock cycle to settle before the decision that reads it and the
+ramp stands still while the comparator looks at it. Decision k reads k steps,
+and the first reads the ramp at VR0. A 2 pF capacitor on the summing node
+takes the kick of a fast-test step.
 
 ========== ===== ===========================================
 Port       Dir   Use

@@ -620,3 +620,62 @@ comparator's bursts, and its largest step is 2 ns. Over its first 60 us at
 ff_hot a 5 ns step gave 150 points a cycle and a 10 ns step 143, against
 180 at 2 ns, for 6 % less wall time; neither is compared with a reference
 run yet, so the deck keeps 2 ns.
+
+Ramp step in the comparator's offset-storage half
+-------------------------------------------------
+
+With the summing-node capacitor the residual at the decision spread less
+than 1 mV, but its mean was 18, 47 and 2 mV at tt, ss_cold and ff_hot, and
+fast-test stored N0 = 4, 2 and 6. The unit stepped the ramp on p2, 2.5 ns
+after the rising clock edge, and the comparator decided 60 ns later, while
+the summing node was still ringing back from the 110 mV kick of the
+sixteen-unit step (49 mV above its settled level at ss_cold).
+
+Fix. The Cs3 units now sample on p2 and step the ramp on p1, 2.5 ns after
+the falling clock edge. That is the comparator's offset-storage half, where
+its input capacitor sits on inn and the p2d switch to VRAMP is already open.
+Each step has a whole clock cycle to settle before the decision that reads
+it, and the ramp stands still while the comparator amplifies. Decision k now
+reads k steps, so the first decision reads the ramp at VR0 and a trip there
+(code 0 with UNDER) means that VHOLD lies below the ramp's start. Every code
+moves up by one, which cancels in the ratio. No device changed, and
+stab_ramp gives 64.0 degrees at tt as before (the same five configurations,
+relabelled).
+
+``benches/unit/ramp_fast.sp`` now reads the residual from the summing node:
+once the transfer switch opens, VRAMP still has to move 1.05 times the
+summing node's distance from its level at the end of the reset. Over the
+decisions from 0.35 to 2.3 V that read at least one step:
+
+================================================ ====== ======= ======
+Figure                                           tt     ss_cold ff_hot
+================================================ ====== ======= ======
+residual at the decision, mean (mV)              0.91   3.84    0.60
+residual at the decision, spread (mV)            0.23   0.30    0.12
+fast step at the decision (mV)                   15.95  17.08   15.31
+VRAMP movement over the amplify half, worst (mV) 0.58   36.4    9.9
+================================================ ====== ======= ======
+
+The fast step is 12 % larger at ss_cold than with two cycles a step, because
+the transfer switch opens while the summing node still overshoots; the
+error is the same in every step and cancels in the ratio. A unit without
+the summing-node capacitor was not run again.
+
+``signoff sim signoff/raven_gauge.toml fasttest --corner C`` then stored
+N0 = 6, 6 and 7 at tt, ss_cold and ff_hot (cx_error_fF 5.15 and -1.87 at tt,
+-6.73 and 1.71 at ss_cold, 0.11 and 9.14 at ff_hot), at 179 to 191 points a
+ramp cycle as before. At mismatch seeds 1, 2 and 3 (``python3
+scripts/unit_sim.py benches/fasttest.sp --corner C --seed S --param cx=6p
+--option method=gear``, the kit's mismatch sections, 6.0 pF) N0 was 5, 9
+and 3 at tt, 5, 8 and 3 at ss_cold and 6, 10 and 5 at ff_hot, and
+cx_error_fF stayed within -8.7 and +16.7. N0 = 10 at ff_hot, seed 2, is
+outside the 3 to 9 aimed at. Its cause is no longer the ramp: the held Z
+level spreads with the front end's offsets (0.387 to 0.492 V over the 30
+accuracy samples of the CI run of commit 2d5d0d6, 95 mV above VR0 on
+average), which is plus or minus 3.3 fast steps. At ss_cold Nx was 1 to 7,
+because Coff (6.04 pF at cap wcs) lies above the 6.0 pF sensor.
+
+The parked fast-test units leave the normal step unchanged to ten digits in
+``benches/unit/ramp_step.sp``. Their switch nodes return to VSSA before each
+decision, so what couples through the open FAST switches moves no net
+charge. They draw under 0.01 fC a step from each reference.

@@ -195,8 +195,8 @@ The first cut was read again once it had landed. Each case below was found by a 
    * - 34
      - fast-test Z phase stored N0 = 1 at tt
      - risks UNDER in fast-test
-     - the cause is the ramp op-amp still slewing from the sixteen-unit step at the decision (VRAMP 25 mV above its settled value); not fixed yet
-     - fast-test waveform at tt, see the design notes
+     - the cause was the ramp op-amp still settling from the sixteen-unit step at the decision (VRAMP 25 mV above its settled value); the unit now steps the ramp in the comparator's offset-storage half, a whole cycle before the decision that reads it
+     - ``signoff sim signoff/raven_gauge.toml fasttest`` at tt, ss_cold and ff_hot: N0 = 6, 6 and 7; see finding 37
    * - 35
      - the conversion deck stopped at 320 us
      - risks every case above 6.7 pF and OVF
@@ -231,8 +231,8 @@ README.
    * - 37
      - the fast-test target "settled to a tenth of a normal step" needs about 138 ns of settling and cost 60 degrees of ramp margin in the one recorded attempt
      - risks phase_margin_ramp
-     - the target is the one the ratio needs: the residual at the decision the same within 1.5 mV over 0.35 to 2.3 V; a 2 pF summing-node capacitor takes the kick of the sixteen-unit step, and the second stage runs at 64 units
-     - ``benches/unit/ramp_fast.sp`` (bench-pulse phases): the residual at the decision spreads 0.62, 0.91 and 0.51 mV over 0.35 to 2.3 V at tt, ss_cold and ff_hot; stab_ramp keeps 62.5 degrees at worst (ff_hot); in the CI run fast-test stores N0 = 2 at ss_cold, where the residual's mean is 47 mV, below the 3 to 9 aimed at, so the item stays open (pending ramp-fast-settling)
+     - the target is the one the ratio needs: the residual at the decision the same within 1.5 mV over 0.35 to 2.3 V; a 2 pF summing-node capacitor takes the kick of the sixteen-unit step, the second stage runs at 64 units, and the ramp steps in the comparator's offset-storage half
+     - ``benches/unit/ramp_fast.sp`` (bench-pulse phases): the residual at the decision spreads 0.23, 0.30 and 0.12 mV over 0.35 to 2.3 V at tt, ss_cold and ff_hot, around 0.91, 3.84 and 0.60 mV; stab_ramp 64.0 degrees at tt; fast-test N0 = 6, 6 and 7 at the three corners, and 3 to 10 at mismatch seeds 1 to 3 (10 at ff_hot, seed 2, from the spread of the held Z level, so the item stays open as pending ramp-fast-settling)
    * - 38
      - the budgets of 250 points a ramp cycle and 300 devices gave a 52-minute conversion
      - risks conversion_typ and supply_current_typ

@@ -85,7 +85,9 @@ RAMP ends one cycle after the synchronised trip is first seen, and the next
 phase's ARM (or DONE after X) starts at the following edge. The counter
 starts three cycles into RAMP, so its value when the trip is seen is the
 count of the decision that tripped; the first decision after the release
-counts 0, and a trip at it stores 0 with UNDER.
+counts 0, and a trip at it stores 0 with UNDER. The ramp steps just after each
+decision, so decision n reads n steps, and a trip at count 0 means that VHOLD
+lies below the ramp's start at VR0.
 
 ======================= ================== ==================
 Case                    Normal (FAST low)  Fast-test

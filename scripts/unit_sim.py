@@ -37,18 +37,21 @@ def corners():
     return table
 
 
-def header(corner, mismatch=False):
+def header(corner, seed=None):
     mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}[corner["process"]]
     dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}[corner["process"]]
+
+    # a seed selects the kit's mismatch sections, as sign-off's samples do
+    tail = "_mismatch" if seed is not None else ""
     lines = [
-        f".lib {MODELS}/cornerMOSlv.lib {mos}",
-        f".lib {MODELS}/cornerMOShv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib res_{corner['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{corner['hbt']}",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}{tail}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}{tail}",
+        f".lib {MODELS}/cornerRES.lib res_{corner['res']}{tail}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}{tail}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner['hbt']}{tail}",
         f".lib {MODELS}/cornerDIO.lib {dio}",
         f".include {STDCELL}",
-        ".option seed=1",
+        f".option seed={1 if seed is None else seed}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
@@ -77,6 +80,8 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, appended as .param")
+    parser.add_argument("--option", action="append", default=[], help="NAME=VALUE, appended as .option")
+    parser.add_argument("--seed", type=int, help="mismatch sample with this seed")
     args = parser.parse_args()
 
     table = corners()
@@ -88,9 +93,12 @@ def main():
     title, body = lines[0], "\n".join(lines[1:])
 
     run = ROOT / "build/unit" / deck.stem / args.corner
+    if args.seed is not None:
+        run = run.with_name(f"{args.corner}_seed_{args.seed}")
     run.mkdir(parents=True, exist_ok=True)
     extra = "".join(f".param {item}\n" for item in args.param)
-    (run / "run.sp").write_text(f"{title}\n{header(corner)}{extra}{body.replace('$ROOT', str(ROOT))}\n")
+    extra += "".join(f".option {item}\n" for item in args.option)
+    (run / "run.sp").write_text(f"{title}\n{header(corner, args.seed)}{extra}{body.replace('$ROOT', str(ROOT))}\n")
     (run / ".spiceinit").write_text(spiceinit())
 
     # run the deck
