@@ -167,10 +167,10 @@ inverters, so every gap comes from gate delays. ``lat`` is high from the
 falling edge of ``clk`` until p1d rises. The clock reaches the VDDA domain
 only in RAMP: stopped low, it holds p1 and p1d high and ``lat`` low, the
 comparator's stop state. Unit bench ``benches/unit/clkgen_phases.sp``: the
-gap between a delayed phase falling and the opposite phase rising is 1.10 to
-1.48 ns at ff_hot, tt and ss_cold, above each opening phase's own 0.5 to
-0.6 ns fall, and the last edge of a transition comes 3.2 to 4.3 ns after the
-1.2 V clock edge.
+gap between a delayed phase falling and the opposite phase rising is 1.08 to
+1.49 ns at ff_hot, tt and ss_cold, above each opening phase's own 0.35 to
+0.41 ns fall, and the last edge of a transition comes 2.54 to 3.85 ns after
+the 1.2 V clock edge.
 
 The switch order needs both switches of one phase off before either switch of
 the other phase turns on, or VRSH and VRSL meet through a Cs3 plate. The

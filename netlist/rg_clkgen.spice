@@ -5,36 +5,52 @@
 * Switch orders and the gaps they need (benches/unit/clkgen_phases.sp, 50 %
 * points, tt, ss_cold and ff_hot):
 * - p1 before p1d, p2 before p2d: the summing-node side opens first, so the
-*   sampled charge is set by the plate side alone; one gate delay, 0.52 to
-*   0.59 ns between mid-swings.
+*   sampled charge is set by the plate side alone; one gate delay, 0.41 to
+*   0.58 ns between mid-swings.
 * - p1d before p2, p2d before p1: both switches of one phase off before either
 *   of the other turns on, or VRSH and VRSL meet through a Cs3 plate; at least
-*   1 ns and longer than the opening phase's 10 to 90 % fall (0.5 to 0.6 ns):
-*   1.10 to 1.48 ns.
+*   1 ns and longer than the opening phase's 10 to 90 % fall (0.35 to 0.41 ns):
+*   1.08 to 1.49 ns.
+* - p1db and p2db turn their PMOS on 1.15 to 1.52 ns after the other phase's
+*   NMOS turns off, and 1.06 to 1.41 ns after its PMOS.
 * - lat high from the falling edge until p1d rises: the latch decides before
 *   the plates return to vb.
+* The last edge comes 2.86, 3.85 and 2.78 ns after a rising 1.2 V clock edge
+* and 2.70, 3.76 and 2.54 ns after a falling one.
 
-* clock copies, one gate apart; 1/2.5 for equal edges into one NOR input each
-xclk1 clk1 clk vdda vssa rg_clkgen_inv wn=1u wp=2.5u
-xclk2 clk2 clk1 vdda vssa rg_clkgen_inv wn=1u wp=2.5u
-xclk3 clk3 clk2 vdda vssa rg_clkgen_inv wn=1u wp=2.5u
+* The clock shifter's rise slows with every device on clk, so clk drives only
+* p1, lat and the first copy. In each phase NOR the pull-down on the other
+* half's delayed phase never switches the output, because the clock input is
+* already high when that phase rises; it only holds the level and is 1 um.
+
+* clock copies
+* light load on clk
+xclk1 clk1 clk vdda vssa rg_clkgen_inv wn=1.5u wp=3.5u
+* slow rise, p1d one gate after p1
+xclk2 clk2 clk1 vdda vssa rg_clkgen_inv wn=1.5u wp=3u
+* slow rise, p2d one gate after p2
+xclk3 clk3 clk2 vdda vssa rg_clkgen_inv wn=1u wp=2.2u
 
 * phases, each waits for the other half's delayed phase to fall
-* 5/5 with the PMOS stacked: 0.25 pF of ramp switch gates and wire each,
-* falls of 0.5 to 0.7 ns, rising edges slow enough to keep the gaps above 1 ns
-xp1 p1 clk p2d vdda vssa rg_clkgen_nor2 wn=5u wp=5u
-xp1d p1d clk2 p2d vdda vssa rg_clkgen_nor2 wn=5u wp=5u
-xp2 p2 clk1 p1d vdda vssa rg_clkgen_nor2 wn=5u wp=5u
-xp2d p2d clk3 p1d vdda vssa rg_clkgen_nor2 wn=5u wp=5u
+* 0.25 pF of ramp switch gates and wire each; the stacked pull-ups set the
+* gaps, 4.7 um for 1.08 ns at ff_hot
+xp1 p1 clk p2d vdda vssa rg_clkgen_nor2 wna=8u wnb=1u wp=4.7u
+* pull-ups 5.7 um for three more NOR inputs, rises with p1
+xp1d p1d clk2 p2d vdda vssa rg_clkgen_nor2 wna=8u wnb=1u wp=5.7u
+* 6 um pull-down, light on clk1; falls two gates ahead of p2d
+xp2 p2 clk1 p1d vdda vssa rg_clkgen_nor2 wna=6u wnb=1u wp=4.7u
+* pull-ups 5.7 um for two more NOR inputs, rises with p2
+xp2d p2d clk3 p1d vdda vssa rg_clkgen_nor2 wna=8u wnb=1u wp=5.7u
 
-* complements for the comparator's PMOS switches, one gate behind
-* 1/2.5 into 3 fF of switch gates, about 0.1 ns behind their phase
-xp1db p1db p1d vdda vssa rg_clkgen_inv wn=1u wp=2.5u
-xp2db p2db p2d vdda vssa rg_clkgen_inv wn=1u wp=2.5u
+* complements for the comparator's PMOS switches
+* 1.5/2.5, falls with its phase's rise
+xp1db p1db p1d vdda vssa rg_clkgen_inv wn=1.5u wp=2.5u
+xp2db p2db p2d vdda vssa rg_clkgen_inv wn=1.5u wp=2.5u
 
 * latch clock, from the falling edge of clk until p1d rises
-* 1/4 into the latch's 15 fF tail and reset gates
-xlat lat clk p1d vdda vssa rg_clkgen_nor2 wn=1u wp=4u
+* 4/4 into the latch's 15 fF tail and reset gates, clk at the output end;
+* 1 um on clk, since p1d is high whenever clk rises
+xlat lat p1d clk vdda vssa rg_clkgen_nor2 wna=4u wnb=1u wp=4u
 
 .ends
 
@@ -44,10 +60,11 @@ xmn y a vssa vssa sg13_hv_nmos w={wn} l=0.6u
 xmp y a vdda vdda sg13_hv_pmos w={wp} l=0.5u
 .ends
 
-* two-input NOR, b switches the output faster
-.subckt rg_clkgen_nor2 y a b vdda vssa wn=1u wp=4u
-xmna y a vssa vssa sg13_hv_nmos w={wn} l=0.6u
-xmnb y b vssa vssa sg13_hv_nmos w={wn} l=0.6u
+* two-input NOR, b at the output end of the pull-up stack, for the input that
+* switches it high
+.subckt rg_clkgen_nor2 y a b vdda vssa wna=1u wnb=1u wp=4u
+xmna y a vssa vssa sg13_hv_nmos w={wna} l=0.6u
+xmnb y b vssa vssa sg13_hv_nmos w={wnb} l=0.6u
 xmpa mid a vdda vdda sg13_hv_pmos w={wp} l=0.5u
 xmpb y b mid vdda sg13_hv_pmos w={wp} l=0.5u
 .ends
