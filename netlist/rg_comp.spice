@@ -15,7 +15,9 @@ xmbias ib ib vdda vdda sg13_hv_pmos w=1u l=2u
 xmbn_p nbias ib vdda vdda sg13_hv_pmos w=1u l=2u
 xmbn_n nbias nbias vssa vssa sg13_hv_nmos w=1u l=2u
 * 1.5 uA, three mirror units, so vb settles within 30 ns after a plate reset
-xmbv_p vb ib vdda vdda sg13_hv_pmos w=3u l=2u
+xmbv_p cascode ib vdda vdda sg13_hv_pmos w=3u l=2u
+* cascode bias, one diode above vb, 1 uA a square
+xmbc_n cascode cascode vb vssa sg13_hv_nmos w=1.5u l=1u
 * long diode, vb 1.0 to 1.16 V leaves the tail 0.35 V at every corner
 xmbv_n vb vb vssa vssa sg13_hv_nmos w=1.5u l=10u
 
@@ -50,8 +52,14 @@ xmrampc_p bn p2db inn vdda sg13_hv_pmos w=1u l=0.5u
 * 4 uA tail, eight units of the mirror diode
 xmtail tail nbias vssa vssa sg13_hv_nmos w=8u l=2u ng=2
 * gm/ID 18 at 2 uA
-xmin_p sn gp tail vssa sg13_hv_nmos w=8u l=1u ng=2
-xmin_n sp gn tail vssa sg13_hv_nmos w=8u l=1u ng=2
+xmin_p drain_n gp tail vssa sg13_hv_nmos w=8u l=1u ng=2
+xmin_n drain_p gn tail vssa sg13_hv_nmos w=8u l=1u ng=2
+* cascodes, 1 uA a square like their bias diode
+* At a ramp start inp can lie 2 V below inn, so p2d takes gp below ground (a
+* junction clamps it near -0.46 V) and turns that input off. The cascode holds
+* its drain near vb; without it the drain rose to VDDA, 4 V gate-drain.
+xmcascode_p sn cascode drain_n vssa sg13_hv_nmos w=2u l=1u
+xmcascode_n sp cascode drain_p vssa sg13_hv_nmos w=2u l=1u
 * 0.5 uA diodes give a gain of about 10
 xmld_p sn sn vdda vdda sg13_hv_pmos w=1u l=2u
 xmld_n sp sp vdda vdda sg13_hv_pmos w=1u l=2u
@@ -67,15 +75,18 @@ xmlt tl lat vssa vssa sg13_hv_nmos w=4u l=0.6u
 xmli_p xp sp tl vssa sg13_hv_nmos w=1u l=0.6u
 xmli_n xn sn tl vssa sg13_hv_nmos w=1u l=0.6u
 * cross-coupled pair, decides in about 1 ns
-xmlcn_p op on xp vssa sg13_hv_nmos w=2u l=0.6u
-xmlcn_n on op xn vssa sg13_hv_nmos w=2u l=0.6u
-xmlcp_p op on vdda vdda sg13_hv_pmos w=2u l=0.5u
-xmlcp_n on op vdda vdda sg13_hv_pmos w=2u l=0.5u
-* smallest reset devices, they recharge the latch within the 2 ns after lat falls
-xmlr_op op lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmlr_on on lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmlr_xp xp lat vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmlr_xn xn lat vdda vdda sg13_hv_pmos w=1u l=0.5u
+* At reset the rising low side drags up the channel of the high side's NMOS,
+* which kicks the high output past VDDA. 1 um NMOS and 4 um PMOS, which hold
+* that output, keep the kick near 0.1 V.
+xmlcn_p op on xp vssa sg13_hv_nmos w=1u l=0.6u
+xmlcn_n on op xn vssa sg13_hv_nmos w=1u l=0.6u
+xmlcp_p op on vdda vdda sg13_hv_pmos w=4u l=0.5u
+xmlcp_n on op vdda vdda sg13_hv_pmos w=4u l=0.5u
+* 0.5 um reset devices, slower reset edge, latch recharged within 2 ns
+xmlr_op op lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+xmlr_on on lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+xmlr_xp xp lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+xmlr_xn xn lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
 
 * decision inverters, op falls when inp is above inn
 * The dummy on on loads both latch outputs alike.
@@ -84,15 +95,18 @@ xmsi_p set op vdda vdda sg13_hv_pmos w=2u l=0.5u
 xmdi_n dummy on vssa vssa sg13_hv_nmos w=1u l=0.6u
 xmdi_p dummy on vdda vdda sg13_hv_pmos w=2u l=0.5u
 
-* NOR set-reset latch, clr wins
-* stacked 4 um PMOS against the 1 um NMOS for similar edges
-xmq_na trip clr vssa vssa sg13_hv_nmos w=1u l=0.6u
-xmq_nb trip tripb vssa vssa sg13_hv_nmos w=1u l=0.6u
-xmq_pa qm clr vdda vdda sg13_hv_pmos w=4u l=0.5u
-xmq_pb trip tripb qm vdda sg13_hv_pmos w=4u l=0.5u
-xmqb_na tripb set vssa vssa sg13_hv_nmos w=1u l=0.6u
-xmqb_nb tripb trip vssa vssa sg13_hv_nmos w=1u l=0.6u
-xmqb_pa qbm set vdda vdda sg13_hv_pmos w=4u l=0.5u
-xmqb_pb tripb trip qbm vdda sg13_hv_pmos w=4u l=0.5u
+* set-reset latch, clr wins
+* Cross-coupled inverters that set and clr pull down against their PMOS. NOR
+* gates were used first; their stacked PMOS left a node floating at VDDA, which
+* the next gate edge kicked 0.3 V above.
+* trip side, 2 um PMOS pulls trip up early as tripb falls, dip near 0.1 V
+xmq_n trip tripb vssa vssa sg13_hv_nmos w=0.5u l=0.6u
+xmq_p trip tripb vdda vdda sg13_hv_pmos w=2u l=0.5u
+* tripb side, weak PMOS
+xmqb_n tripb trip vssa vssa sg13_hv_nmos w=1u l=0.6u
+xmqb_p tripb trip vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+* set and clr, about five times the current of the PMOS they pull against
+xmset tripb set vssa vssa sg13_hv_nmos w=1u l=0.6u
+xmclr trip clr vssa vssa sg13_hv_nmos w=4u l=0.6u
 
 .ends

@@ -41,7 +41,7 @@ xcmp inp inn p1 p1d p1db p2d p2db lat clr trip vddcmp 0 ib rg_comp
 
 .option method=gear reltol=1e-4
 .save v(clkl) v(trip) v(xcmp.vb) v(xcmp.gp) v(xcmp.gn) v(xcmp.op) v(xcmp.on) i(vddcmp) i(vddc)
-.save v(clk) v(clr) v(ib) v(inn) v(inp) v(lat) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db) v(trip) v(vddc) v(vddcmp) v(xcmp.bn) v(xcmp.bp) v(xcmp.dummy) v(xcmp.gn) v(xcmp.gp) v(xcmp.nbias) v(xcmp.on) v(xcmp.op) v(xcmp.qbm) v(xcmp.qm) v(xcmp.set) v(xcmp.sn) v(xcmp.sp) v(xcmp.tail) v(xcmp.tl) v(xcmp.tripb) v(xcmp.vb) v(xcmp.xn) v(xcmp.xp) v(xdut.clk1) v(xdut.clk2) v(xdut.clk3) v(xdut.xlat.mid) v(xdut.xp1.mid) v(xdut.xp1d.mid) v(xdut.xp2.mid) v(xdut.xp2d.mid)
+.save v(clk) v(clr) v(ib) v(inn) v(inp) v(lat) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db) v(trip) v(vddc) v(vddcmp) v(xcmp.bn) v(xcmp.bp) v(xcmp.cascode) v(xcmp.drain_n) v(xcmp.drain_p) v(xcmp.dummy) v(xcmp.gn) v(xcmp.gp) v(xcmp.nbias) v(xcmp.on) v(xcmp.op) v(xcmp.set) v(xcmp.sn) v(xcmp.sp) v(xcmp.tail) v(xcmp.tl) v(xcmp.tripb) v(xcmp.vb) v(xcmp.xn) v(xcmp.xp) v(xdut.clk1) v(xdut.clk2) v(xdut.clk3) v(xdut.xlat.mid) v(xdut.xp1.mid) v(xdut.xp1d.mid) v(xdut.xp2.mid) v(xdut.xp2d.mid)
 .tran 0.05n 3u
 
 .csparam vh={vdd/2}
@@ -179,34 +179,34 @@ let vds_max = max(vds_max, vecmax(abs(v(ib)-v(vddcmp))))
 let vds_max = max(vds_max, vecmax(abs(v(inn)-v(xcmp.bn))))
 let vds_max = max(vds_max, vecmax(abs(v(inn)-v(xcmp.bp))))
 let vds_max = max(vds_max, vecmax(abs(v(inp)-v(xcmp.bp))))
-let vds_max = max(vds_max, vecmax(abs(v(trip)-v(xcmp.qm))))
+let vds_max = max(vds_max, vecmax(abs(v(trip)-v(vddcmp))))
+let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.cascode))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.dummy))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.nbias))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.on))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.op))))
-let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.qbm))))
-let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.qm))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.set))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.sn))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.sp))))
-let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.vb))))
+let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.tripb))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.xn))))
 let vds_max = max(vds_max, vecmax(abs(v(vddcmp)-v(xcmp.xp))))
+let vds_max = max(vds_max, vecmax(abs(v(xcmp.cascode)-v(xcmp.vb))))
+let vds_max = max(vds_max, vecmax(abs(v(xcmp.drain_n)-v(xcmp.sn))))
+let vds_max = max(vds_max, vecmax(abs(v(xcmp.drain_n)-v(xcmp.tail))))
+let vds_max = max(vds_max, vecmax(abs(v(xcmp.drain_p)-v(xcmp.sp))))
+let vds_max = max(vds_max, vecmax(abs(v(xcmp.drain_p)-v(xcmp.tail))))
 let vds_max = max(vds_max, vecmax(abs(v(xcmp.gn)-v(xcmp.vb))))
 let vds_max = max(vds_max, vecmax(abs(v(xcmp.gp)-v(xcmp.vb))))
 let vds_max = max(vds_max, vecmax(abs(v(xcmp.on)-v(xcmp.xn))))
 let vds_max = max(vds_max, vecmax(abs(v(xcmp.op)-v(xcmp.xp))))
-let vds_max = max(vds_max, vecmax(abs(v(xcmp.qbm)-v(xcmp.tripb))))
-let vds_max = max(vds_max, vecmax(abs(v(xcmp.sn)-v(xcmp.tail))))
-let vds_max = max(vds_max, vecmax(abs(v(xcmp.sp)-v(xcmp.tail))))
 let vds_max = max(vds_max, vecmax(abs(v(xcmp.tl)-v(xcmp.xn))))
 let vds_max = max(vds_max, vecmax(abs(v(xcmp.tl)-v(xcmp.xp))))
 let vgd_max = max(vgd_max, vecmax(abs(v(clr)-v(trip))))
-let vgd_max = max(vgd_max, vecmax(abs(v(clr)-v(xcmp.qm))))
+let vgd_max = max(vgd_max, vecmax(abs(v(ib)-v(xcmp.cascode))))
 let vgd_max = max(vgd_max, vecmax(abs(v(ib)-v(xcmp.nbias))))
 let vgd_max = max(vgd_max, vecmax(abs(v(ib)-v(xcmp.sn))))
 let vgd_max = max(vgd_max, vecmax(abs(v(ib)-v(xcmp.sp))))
-let vgd_max = max(vgd_max, vecmax(abs(v(ib)-v(xcmp.vb))))
 let vgd_max = max(vgd_max, vecmax(abs(v(lat)-v(xcmp.on))))
 let vgd_max = max(vgd_max, vecmax(abs(v(lat)-v(xcmp.op))))
 let vgd_max = max(vgd_max, vecmax(abs(v(lat)-v(xcmp.tl))))
@@ -223,13 +223,14 @@ let vgd_max = max(vgd_max, vecmax(abs(v(p2d)-v(xcmp.bp))))
 let vgd_max = max(vgd_max, vecmax(abs(v(p2db)-v(xcmp.bn))))
 let vgd_max = max(vgd_max, vecmax(abs(v(p2db)-v(xcmp.bp))))
 let vgd_max = max(vgd_max, vecmax(abs(v(trip)-v(xcmp.tripb))))
+let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.cascode)-v(xcmp.sn))))
+let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.cascode)-v(xcmp.sp))))
+let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.drain_n)-v(xcmp.gp))))
+let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.drain_p)-v(xcmp.gn))))
 let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.dummy)-v(xcmp.on))))
-let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.gn)-v(xcmp.sp))))
-let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.gp)-v(xcmp.sn))))
 let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.nbias)-v(xcmp.tail))))
 let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.on)-v(xcmp.op))))
 let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.op)-v(xcmp.set))))
-let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.qbm)-v(xcmp.set))))
 let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.set)-v(xcmp.tripb))))
 let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.sn)-v(xcmp.xn))))
 let vgd_max = max(vgd_max, vecmax(abs(v(xcmp.sp)-v(xcmp.xp))))
@@ -242,7 +243,6 @@ let vgs_max = max(vgs_max, vecmax(abs(0-v(xcmp.op))))
 let vgs_max = max(vgs_max, vecmax(abs(0-v(xcmp.set))))
 let vgs_max = max(vgs_max, vecmax(abs(0-v(xcmp.tripb))))
 let vgs_max = max(vgs_max, vecmax(abs(0-v(xcmp.vb))))
-let vgs_max = max(vgs_max, vecmax(abs(v(clr)-v(vddcmp))))
 let vgs_max = max(vgs_max, vecmax(abs(v(ib)-v(vddcmp))))
 let vgs_max = max(vgs_max, vecmax(abs(v(inn)-v(p1d))))
 let vgs_max = max(vgs_max, vecmax(abs(v(inn)-v(p1db))))
@@ -252,17 +252,19 @@ let vgs_max = max(vgs_max, vecmax(abs(v(inp)-v(p2d))))
 let vgs_max = max(vgs_max, vecmax(abs(v(inp)-v(p2db))))
 let vgs_max = max(vgs_max, vecmax(abs(v(lat)-v(vddcmp))))
 let vgs_max = max(vgs_max, vecmax(abs(v(p1)-v(xcmp.vb))))
-let vgs_max = max(vgs_max, vecmax(abs(v(trip)-v(xcmp.qbm))))
+let vgs_max = max(vgs_max, vecmax(abs(v(trip)-v(vddcmp))))
 let vgs_max = max(vgs_max, vecmax(abs(v(vddcmp)-v(xcmp.on))))
 let vgs_max = max(vgs_max, vecmax(abs(v(vddcmp)-v(xcmp.op))))
-let vgs_max = max(vgs_max, vecmax(abs(v(vddcmp)-v(xcmp.set))))
 let vgs_max = max(vgs_max, vecmax(abs(v(vddcmp)-v(xcmp.sn))))
 let vgs_max = max(vgs_max, vecmax(abs(v(vddcmp)-v(xcmp.sp))))
+let vgs_max = max(vgs_max, vecmax(abs(v(vddcmp)-v(xcmp.tripb))))
+let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.cascode)-v(xcmp.drain_n))))
+let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.cascode)-v(xcmp.drain_p))))
+let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.cascode)-v(xcmp.vb))))
 let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.gn)-v(xcmp.tail))))
 let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.gp)-v(xcmp.tail))))
 let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.on)-v(xcmp.xp))))
 let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.op)-v(xcmp.xn))))
-let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.qm)-v(xcmp.tripb))))
 let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.sn)-v(xcmp.tl))))
 let vgs_max = max(vgs_max, vecmax(abs(v(xcmp.sp)-v(xcmp.tl))))
 print vgs_max vgd_max vds_max
