@@ -82,11 +82,11 @@ xmlcn_p op on xp vssa sg13_hv_nmos w=1u l=0.6u
 xmlcn_n on op xn vssa sg13_hv_nmos w=1u l=0.6u
 xmlcp_p op on vdda vdda sg13_hv_pmos w=4u l=0.5u
 xmlcp_n on op vdda vdda sg13_hv_pmos w=4u l=0.5u
-* 0.5 um reset devices, slower reset edge, latch recharged within 2 ns
-xmlr_op op lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
-xmlr_on on lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
-xmlr_xp xp lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
-xmlr_xn xn lat vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+* 0.5/1 reset devices, slower reset edge, latch at 90 % within 1.7 ns
+xmlr_op op lat vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmlr_on on lat vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmlr_xp xp lat vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmlr_xn xn lat vdda vdda sg13_hv_pmos w=0.5u l=1u
 
 * decision inverters, op falls when inp is above inn
 * The dummy on on loads both latch outputs alike.
@@ -96,9 +96,8 @@ xmdi_n dummy on vssa vssa sg13_hv_nmos w=1u l=0.6u
 xmdi_p dummy on vdda vdda sg13_hv_pmos w=2u l=0.5u
 
 * set-reset latch, clr wins
-* Cross-coupled inverters that set and clr pull down against their PMOS. NOR
-* gates were used first; their stacked PMOS left a node floating at VDDA, which
-* the next gate edge kicked 0.3 V above.
+* Cross-coupled inverters that set and clr pull down against their PMOS. With
+* no stacked PMOS, no inner node floats at VDDA for a gate edge to kick past it.
 * trip side, 2 um PMOS pulls trip up early as tripb falls, dip near 0.1 V
 xmq_n trip tripb vssa vssa sg13_hv_nmos w=0.5u l=0.6u
 xmq_p trip tripb vdda vdda sg13_hv_pmos w=2u l=0.5u

@@ -109,12 +109,14 @@ xsr2 rp2 fast s3 vssa sg13_hv_nmos w=6u l=0.6u ng=2
 xsl1 lp1 fast vrsh vssa sg13_hv_nmos w=12u l=0.6u ng=4
 xsl2 lp2 fast vrsl vssa sg13_hv_nmos w=12u l=0.6u ng=4
 
-* parking switches, 4/0.6, 1.2 kohm: a phase switch's charge must not pull
-* its parked node below ground, where the FAST switch beside it would conduct
-xpr1 rp1 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
-xpr2 rp2 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
-xpl1 lp1 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
-xpl2 lp2 fastb vssa vssa sg13_hv_nmos w=4u l=0.6u
+* parking switches, twice the phase switch beside them
+* A phase switch's channel charge must not pull its parked node below ground,
+* where the FAST switch beside it would conduct and the parking switch's own
+* gate-drain voltage passes 3.7 V; at 4 um the nodes dipped 0.3 V.
+xpr1 rp1 fastb vssa vssa sg13_hv_nmos w=12u l=0.6u ng=4
+xpr2 rp2 fastb vssa vssa sg13_hv_nmos w=12u l=0.6u ng=4
+xpl1 lp1 fastb vssa vssa sg13_hv_nmos w=24u l=0.6u ng=8
+xpl2 lp2 fastb vssa vssa sg13_hv_nmos w=24u l=0.6u ng=8
 .ends rg_ramp_fast
 
 * estimated wire loads of rg_ramp

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMIT_HV = 3.7
 sys.path.insert(0, str(ROOT))
 from rgauge import rawfile  # noqa: E402
 
@@ -73,6 +74,18 @@ def main():
     # report the largest of each
     for (kind, label), (peak, name) in sorted(worst(wave, table).items()):
         print(f"{kind}_{label}_max = {peak:.3f}  ({name})")
+
+    # list every device above the thick-oxide limit
+    over = []
+    for name, (kind, drain, gate, source) in table.items():
+        vd, vg, vs = node(wave, drain), node(wave, gate), node(wave, source)
+        for label, value in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
+            peak = float(np.max(np.abs(value)))
+            if kind == "hv" and peak > LIMIT_HV:
+                over.append((peak, label, name))
+    print(f"over_{LIMIT_HV}_V = {len(over)}")
+    for peak, label, name in sorted(over, reverse=True):
+        print(f"  {peak:.3f} {label} {name}")
 
 
 if __name__ == "__main__":
