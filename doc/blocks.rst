@@ -143,6 +143,13 @@ stopped the comparator holds its stop state: latch in reset, plates in offset
 storage, bias on. ``trip`` goes high at the first decision with inp above inn
 and stays high until ``clr``.
 
+At a ramp start VRAMP can lie 2 V below VHOLD, so the first move of the inp
+capacitor takes its plate below ground and turns that input device off. A
+cascode on each input device's drain, biased one diode above the pair's bias
+level, keeps VDDA off that device. The set-reset latch is a pair of
+cross-coupled inverters that ``set`` and ``clr`` pull down against the PMOS,
+so no stacked node floats at VDDA for a gate edge to kick past it.
+
 ========== ===== ===========================================
 Port       Dir   Use
 ========== ===== ===========================================
@@ -171,8 +178,8 @@ falling edge of ``clk`` until p1d rises. The clock reaches the VDDA domain
 only in RAMP: stopped low, it holds p1 and p1d high and ``lat`` low, the
 comparator's stop state. Unit bench ``benches/unit/clkgen_phases.sp``: the
 gap between a delayed phase falling and the opposite phase rising is 1.08 to
-1.49 ns at ff_hot, tt and ss_cold, above each opening phase's own 0.35 to
-0.41 ns fall, and the last edge of a transition comes 2.54 to 3.85 ns after
+1.50 ns at ff_hot, tt and ss_cold, above each opening phase's own 0.34 to
+0.41 ns fall, and the last edge of a transition comes 2.57 to 3.89 ns after
 the 1.2 V clock edge.
 
 The switch order needs both switches of one phase off before either switch of

@@ -679,3 +679,85 @@ The parked fast-test units leave the normal step unchanged to ten digits in
 ``benches/unit/ramp_step.sp``. Their switch nodes return to VSSA before each
 decision, so what couples through the open FAST switches moves no net
 charge. They draw under 0.01 fC a step from each reference.
+
+Clock generator within one 4 ns burst
+-------------------------------------
+
+At ss_cold the last edge of a transition came 4.33 ns after the 1.2 V clock
+edge. The clock shifter's rise (about 2 ns from 10 to 90 % at ss_cold) slows
+by 0.015 to 0.025 ns for every micrometre of gate on ``clk``, so ``clk`` now
+drives only p1, ``lat`` and a small first clock copy. In each phase NOR the
+clock input's pull-down is 6 to 8 um, so the phases fall in 0.34 to 0.41 ns,
+and the pull-down on the other phase, which never switches the output, holds
+the level at 3 um. The pull-ups (4.7 um on p1 and p2, 5.7 um on the delayed
+phases, which carry more load) set the gaps. The complements are 1.5/2.5
+inverters. Attempts, each at tt, ss_cold and ff_hot with
+``benches/unit/clkgen_phases.sp``:
+
+- wider clock-shifter pull-ups, 1.5 and 2 um against 1 um: 4.18 and 4.13 ns at
+  ss_cold, not kept;
+- seven sizings of the clock copies and NOR pull-downs: 3.80 to 3.94 ns at
+  ss_cold, rejected where a gap fell to 1.01 to 1.03 ns at ff_hot or p1 led
+  p1d by under 0.4 ns;
+- the sizing above: the last edge comes 2.89, 3.89 and 2.81 ns after a
+  rising clock edge and 2.74, 3.84 and 2.57 ns after a falling one at tt,
+  ss_cold and ff_hot. The gaps between a delayed phase falling and the
+  opposite phase rising are 1.08 to 1.50 ns, the complements turn their PMOS
+  on 1.17 to 1.57 ns after the other phase's NMOS turns off, and p1 and p2
+  lead their delayed copies by 0.39 to 0.56 ns. The generator draws 39.3,
+  30.5 and 44.6 uA running.
+
+With the faster edges the latch clock is high for 1.85, 2.39 and 1.84 ns
+(from 2.5 to 3.1 ns), and ``benches/unit/decision_path.sp`` leaves 0.96,
+1.38 and 0.81 ns between a 0.5 mV decision and the latch clock's fall at tt,
+ss_cold and ff_hot; every decision of the run is right.
+
+Overstress, second and third attempts
+-------------------------------------
+
+Second attempt, in rg_comp. A cascode on each preamplifier input device's
+drain (2/1, its gate one 1.5/1 diode above vb, so vb is unchanged) holds
+that drain near vb when the plate goes below ground. The NOR set-reset
+latch became two cross-coupled inverters that ``set`` and ``clr`` pull down
+against their PMOS (clr 4 um against a 2 um PMOS, set 1 um against 0.5 um),
+so no stacked PMOS leaves an inner node floating at VDDA. The clocked latch's
+cross-coupled pair went to 1 um NMOS and 4 um PMOS and its reset devices to
+0.5 um, which cut the reset kick on the high output from 0.25 to 0.11 V.
+``make stress`` then found no device of rg_comp above 3.709 V, but rg_ramp's
+parked fast-test nodes dipped 0.28 V (3.876 V gate-drain on their parking
+switches), and with the faster clock generator p1d dipped 0.27 V below
+ground (3.873 V on the devices that it drives).
+
+Third attempt, on those causes. In a phase NOR with the other phase's PMOS
+at the output end, the output's fall dragged that PMOS's channel down and
+kicked the other phase, held only by its 1 um pull-down, below ground. The
+clock input's PMOS now sits at the output end in p1d, p2 and p2d; a 0.5 um
+keeper on the clock's complement holds the stack node at VDDA while the clock
+input is high (left floating, the other phase's rise kicked it 3.78 V), and
+the other phase's pull-down went to 3 um. In p1 the order stays, since p2d is
+held by clk3's 8 um pull-down when p1 falls. The latch clock's pull-down on
+``clk`` went from 1 to 2 um, which held ``lat`` while p1d falls (it dipped
+0.11 V). The parking switches went to twice the phase switch beside them.
+The latch's reset devices went to 0.5/1. Runs of ``make stress`` at ff_hot,
+counting each device's VGS, VGD and VDS apart:
+
+================================================ =========================
+Change                                           Figures above 3.7 V, worst
+================================================ =========================
+second attempt, before the third                 30, 3.876 V (parking)
+clock inputs at the output end, parking 6/12 um  26, 3.779 V (stack node)
+keepers, lat 2 um, parking 12/24 um, reset 0.5/1 4, 3.727 V (p1d dip)
+other phase's pull-down 3 um, reset 0.5/2        24, 3.823 V (latch)
+reset 0.5/1                                      1, 3.702 V (xmdi_n)
+and 6 fF cap_cmim on each latch output           2, 3.701 V (rg_lslv)
+reset 0.5/1 and a 0.5 um equaliser across op, on 6, 3.748 V (latch)
+reset 0.3/0.5                                    0, 3.696 V
+================================================ =========================
+
+The last row is kept. The 3.702 V left with 0.5/1 reset devices came at the
+latch clock's rise, which kicked the reset latch's nodes above VDDA through
+the reset devices' gates before the tail pulled them down; the smallest reset
+devices have the least gate to couple through and still bring the latch to
+90 % within 1.3 ns (``benches/unit/decision_path.sp``). With them the worst
+figure is 3.696 V, on the set-reset latch and on the clock generator, and
+every device of the deck stays within 3.7 V.

@@ -5,18 +5,18 @@
 * Switch orders and the gaps they need (benches/unit/clkgen_phases.sp, 50 %
 * points, tt, ss_cold and ff_hot):
 * - p1 before p1d, p2 before p2d: the summing-node side opens first, so the
-*   sampled charge is set by the plate side alone; one gate delay, 0.41 to
-*   0.58 ns between mid-swings.
+*   sampled charge is set by the plate side alone; one gate delay, 0.39 to
+*   0.56 ns between mid-swings.
 * - p1d before p2, p2d before p1: both switches of one phase off before either
 *   of the other turns on, or VRSH and VRSL meet through a Cs3 plate; at least
-*   1 ns and longer than the opening phase's 10 to 90 % fall (0.35 to 0.41 ns):
-*   1.08 to 1.49 ns.
-* - p1db and p2db turn their PMOS on 1.15 to 1.52 ns after the other phase's
-*   NMOS turns off, and 1.06 to 1.41 ns after its PMOS.
+*   1 ns and longer than the opening phase's 10 to 90 % fall (0.34 to 0.41 ns):
+*   1.08 to 1.50 ns.
+* - p1db and p2db turn their PMOS on 1.17 to 1.57 ns after the other phase's
+*   NMOS turns off, and 1.08 to 1.46 ns after its PMOS.
 * - lat high from the falling edge until p1d rises: the latch decides before
 *   the plates return to vb.
-* The last edge comes 2.86, 3.85 and 2.78 ns after a rising 1.2 V clock edge
-* and 2.70, 3.76 and 2.54 ns after a falling one.
+* The last edge comes 2.89, 3.89 and 2.81 ns after a rising 1.2 V clock edge
+* and 2.74, 3.84 and 2.57 ns after a falling one.
 
 * The clock shifter's rise slows with every device on clk, so clk drives only
 * p1, lat and the first copy. In each phase NOR the pull-down on the other

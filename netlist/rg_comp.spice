@@ -82,11 +82,12 @@ xmlcn_p op on xp vssa sg13_hv_nmos w=1u l=0.6u
 xmlcn_n on op xn vssa sg13_hv_nmos w=1u l=0.6u
 xmlcp_p op on vdda vdda sg13_hv_pmos w=4u l=0.5u
 xmlcp_n on op vdda vdda sg13_hv_pmos w=4u l=0.5u
-* 0.5/1 reset devices, slower reset edge, latch at 90 % within 1.7 ns
-xmlr_op op lat vdda vdda sg13_hv_pmos w=0.5u l=1u
-xmlr_on on lat vdda vdda sg13_hv_pmos w=0.5u l=1u
-xmlr_xp xp lat vdda vdda sg13_hv_pmos w=0.5u l=1u
-xmlr_xn xn lat vdda vdda sg13_hv_pmos w=0.5u l=1u
+* smallest reset devices: lat's rise kicks the reset latch through their gates;
+* latch at 90 % within 1.3 ns
+xmlr_op op lat vdda vdda sg13_hv_pmos w=0.3u l=0.5u
+xmlr_on on lat vdda vdda sg13_hv_pmos w=0.3u l=0.5u
+xmlr_xp xp lat vdda vdda sg13_hv_pmos w=0.3u l=0.5u
+xmlr_xn xn lat vdda vdda sg13_hv_pmos w=0.3u l=0.5u
 
 * decision inverters, op falls when inp is above inn
 * The dummy on on loads both latch outputs alike.
