@@ -761,3 +761,82 @@ devices have the least gate to couple through and still bring the latch to
 90 % within 1.3 ns (``benches/unit/decision_path.sp``). With them the worst
 figure is 3.696 V, on the set-reset latch and on the clock generator, and
 every device of the deck stays within 3.7 V.
+
+Accuracy deck with a longer largest step
+----------------------------------------
+
+Over a clock cycle of the accuracy deck at tt, 119 points, about 32 fall in
+the 5 ns after the rising clock edge and 25 after the falling edge, and the
+remaining 60 are spaced 2 ns apart by the deck's largest step (the saved
+waveform of the CI run of commit 2d5d0d6). From the run folder of ``signoff
+sim signoff/raven_gauge.toml accuracy --corner tt --samples 0``, one ngspice
+thread each:
+
+========================================== ======= ====== ============
+Setting                                    Points  Wall   cx_error_fF
+========================================== ======= ====== ============
+as the deck is, reltol 1e-3, 2 ns          119     116 s  -1.014
+largest step 10 ns                         stopped
+reference, reltol 1e-4, 2 ns               194     170 s  -1.004
+========================================== ======= ====== ============
+
+The 10 ns step stopped with 'timestep too small' at 8.375 us, at a falling
+clock edge, naming vcm, so the deck keeps 2 ns. The reference agrees within 0.01 fF.
+In the hold deck a 10 ns step removed a fifth of the points but only 6 %
+of the wall time (above), so the points between the edges cost little. The
+1-minute target needs fewer devices switching at each clock edge rather than
+a solver setting.
+
+Held output moved by the comparator's restart and reset
+-------------------------------------------------------
+
+With the cascoded comparator and the faster clock generator, the hold bench
+at ff_hot gave +2.333 mV (``signoff run`` of commit 3161042), against
++1.383 mV before. The saved waveform of a shortened run (the same deck over
+6 us of ramp) shows what sets the figure. In every cycle the held output
+swings from 2.13 to 2.22 V and the gain stage's summing node from 0.385 to
+0.469 V, because at the falling clock edge p1 and p1d rise together: the
+plate reset of the inp capacitor has not lifted the floating plate to VHOLD
+when the hold switch conducts, so VHOLD supplies the reset charge,
+0.1 pF times VHOLD less VRAMP. The first cycle of the ramp moves the sampled
+output by 1.41 mV, and the rest drifts with the kick's recovery. Runs of the
+same deck over 40 us of ramp:
+
+=================================================== =========
+Circuit                                             Droop
+=================================================== =========
+commit 3161042                                      2.377 mV
+with the comparator of commit 2d5d0d6               1.969 mV
+with the clock generator of commit 2d5d0d6          1.851 mV
+plate reset switches at 1 um                        1.617 mV
+plate reset switches at 2 um                        0.745 mV
+=================================================== =========
+
+The plate reset switches went from 0.5 to 2 um, so the plate is lifted
+before the hold switch closes.
+
+Accuracy runs stopped at power-up and at a control edge
+-------------------------------------------------------
+
+In the same run two of the accuracy runs at tt stopped with 'timestep too
+small': sample 4 at 0.41 us, during the supply ramp, naming exc, and sample 1
+at 9.25 us, naming xtop.absent. Each was rerun from its run folder with
+every node saved up to the stop.
+
+- Sample 4: at 0.69 V of VDDA the new set-reset latch flipped from set to
+  cleared, and rg_lslv's latch after it. Its 2 um trip-side PMOS against the
+  0.5 um tripb-side PMOS starts the latch set while VDDA ramps, and clr
+  turns it over only once VDDA is high enough. A 10 fF capacitor from tripb
+  to VDDA makes tripb follow VDDA up, so the latch starts cleared; with it
+  (as an ideal capacitor, keeping the mismatch draw) the run went through.
+  The product carries it as a 2.6 um cap_cmim.
+- Sample 1: the stop came 1.5 ns into a rising clock edge where three
+  controls (drv, rstr and clr) switched together through the bench's kit
+  buffers, with nothing on their nets but the shifters' input gates. With
+  50 fF on each control net (as an ideal capacitor) the run went through.
+  rg_top now carries the control routes from the logic, about 50 fF each, as
+  it carries the gated clock's route.
+
+With both, ``signoff sim signoff/raven_gauge.toml accuracy --corner tt``
+ran the nominal and all ten mismatch samples to their figures
+(accuracy_typ -1.129 fF, accuracy_mismatch -5.639 to -0.225 fF).

@@ -251,8 +251,8 @@ README.
    * - 41
      - ``make stress`` at ff_hot, 3.6 V found 4.12 V and 4.16 V on the first-cut comparator and shifter detector
      - reliability
-     - both went with the revised comparator and shifters; the revised comparator has overshoots of its own
-     - ``make stress`` at ff_hot: 4.001 V gate-drain on rg_comp's xmin_p (plate below ground at the start of a ramp), 3.897 V across xmqb_pb and 3.896 V gate-source on rg_lslv's xmin_p (edges of the set-reset latch); open (pending stress-overshoot), design notes
+     - both went with the revised comparator and shifters; the revised comparator's own overshoots went with cascodes on its input devices, an inverter set-reset latch and the smallest latch reset devices, and those of the faster clock generator and the parked fast-test nodes with the clock input at the output end of three phase NORs, stack-node keepers and wider parking switches
+     - ``make stress`` at ff_hot: every device within 3.7 V, worst 3.696 V (before: 4.001 V gate-drain on rg_comp's xmin_p, 3.897 V across xmqb_pb); the thin-oxide PMOS of rg_lslv see 1.61 V at VDDD 1.32 V, for which no limit is set (pending stress-thin-oxide); design notes, overstress
    * - 42
      - the held output droops 1.592 mV of the 2 mV on the schematic, and extraction adds junctions and coupling
      - risks hold_droop_hot after layout

@@ -25,11 +25,15 @@ xmbv_n vb vb vssa vssa sg13_hv_nmos w=1.5u l=10u
 xcin_p bp gp cap_cmim w=8.11u l=8.11u
 xcin_n bn gn cap_cmim w=8.11u l=8.11u
 
-* plate reset on p1, smallest full-swing switch, 0.12 pF in 2 ns
+* plate reset on p1, 2/0.6
 * It opens at p1's fall, 0.5 ns before p1d starts the inp capacitor's move,
-* so only its own charge, taken at vb, stays on the plates.
-xmaz_p gp p1 vb vssa sg13_hv_nmos w=0.5u l=0.6u
-xmaz_n gn p1 vb vssa sg13_hv_nmos w=0.5u l=0.6u
+* so only its own charge, taken at vb, stays on the plates. At the falling
+* edge p1 and p1d rise together: the reset must lift the floating inp plate
+* to VHOLD before the hold switch conducts, or VHOLD supplies the plate's
+* reset charge every cycle. At 0.5 um that kick moved the held output by
+* 2.4 mV over 40 us of ramp at ff_hot, at 2 um by 0.75 mV.
+xmaz_p gp p1 vb vssa sg13_hv_nmos w=2u l=0.6u
+xmaz_n gn p1 vb vssa sg13_hv_nmos w=2u l=0.6u
 
 * inp capacitor to inn on p1d, to inp on p2d
 * Both devices are needed to pass 0.35 to 2.3 V at 2.7 V. At 1 um the plate
@@ -108,5 +112,8 @@ xmqb_p tripb trip vdda vdda sg13_hv_pmos w=0.5u l=0.5u
 * set and clr, about five times the current of the PMOS they pull against
 xmset tripb set vssa vssa sg13_hv_nmos w=1u l=0.6u
 xmclr trip clr vssa vssa sg13_hv_nmos w=4u l=0.6u
+* 10 fF from tripb to VDDA: the strong trip-side PMOS would start the latch
+* set while VDDA ramps up; tripb follows VDDA instead, so it starts cleared
+xcpower tripb vdda cap_cmim w=2.6u l=2.6u
 
 .ends

@@ -41,5 +41,15 @@ xwclk clk vssa cparasitic c=50f
 xwvhold vhold vssa cparasitic c=150f
 xwvramp vramp vssa cparasitic c=150f
 xwtrip trip vssa cparasitic c=50f
+* the control routes from the logic, about 50 fF each
+xwrst1 rst1 vssa cparasitic c=50f
+xwrst2 rst2 vssa cparasitic c=50f
+xwsmp smp vssa cparasitic c=50f
+xwdrv drv vssa cparasitic c=50f
+xwselr selr vssa cparasitic c=50f
+xwselx selx vssa cparasitic c=50f
+xwrstr rstr vssa cparasitic c=50f
+xwclr clr vssa cparasitic c=50f
+xwfast fastq vssa cparasitic c=50f
 
 .ends rg_top
