@@ -664,16 +664,19 @@ the summing-node capacitor was not run again.
 ``signoff sim signoff/raven_gauge.toml fasttest --corner C`` then stored
 N0 = 6, 6 and 7 at tt, ss_cold and ff_hot (cx_error_fF 5.15 and -1.87 at tt,
 -6.73 and 1.71 at ss_cold, 0.11 and 9.14 at ff_hot), at 179 to 191 points a
-ramp cycle as before. At mismatch seeds 1, 2 and 3 (``python3
+ramp cycle as before. Fast-test at mismatch seeds 1, 2 and 3 (``python3
 scripts/unit_sim.py benches/fasttest.sp --corner C --seed S --param cx=6p
---option method=gear``, the kit's mismatch sections, 6.0 pF) N0 was 5, 9
-and 3 at tt, 5, 8 and 3 at ss_cold and 6, 10 and 5 at ff_hot, and
-cx_error_fF stayed within -8.7 and +16.7. N0 = 10 at ff_hot, seed 2, is
-outside the 3 to 9 aimed at. Its cause is no longer the ramp: the held Z
-level spreads with the front end's offsets (0.387 to 0.492 V over the 30
-accuracy samples of the CI run of commit 2d5d0d6, 95 mV above VR0 on
-average), which is plus or minus 3.3 fast steps. At ss_cold Nx was 1 to 7,
-because Coff (6.04 pF at cap wcs) lies above the 6.0 pF sensor.
+--option method=gear``, the kit's mismatch sections, 6.0 pF) on this
+circuit stored N0 = 5, 9 and 3 at tt, 5, 8 and 3 at ss_cold and 6, 10 and
+5 at ff_hot. On the final circuit of this revision (commit 731f1f7, whose
+added devices draw other samples) N0 was 5, 9 and 2 at tt, 4, 7 and 2 at
+ss_cold and 5, 9 and 4 at ff_hot, and cx_error_fF stayed within -12.7 and
++43.2. N0 = 2 and 10 lie outside the 3 to 9 aimed at. Their cause is no
+longer the ramp: the held Z level spreads with the front end's offsets
+(0.387 to 0.492 V over the 30 accuracy samples of the CI run of commit
+2d5d0d6, 95 mV above VR0 on average), which is plus or minus 3.3 fast
+steps. At ss_cold Nx was 1 to 7, because Coff (6.04 pF at cap wcs) lies
+above the 6.0 pF sensor.
 
 The parked fast-test units leave the normal step unchanged to ten digits in
 ``benches/unit/ramp_step.sp``. Their switch nodes return to VSSA before each

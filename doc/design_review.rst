@@ -26,17 +26,17 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - every normal-mode ramp ran to 2048 counts, 37 minutes
      - blocks conversion_typ
      - sequencer leaves RAMP one cycle after the trip
-     - conversion bench prints its time points; wall time not yet recorded
+     - the conversion bench prints its time points and ``rusage all``: 2,504 s for the whole conversion at tt in the CI run of commit 2d5d0d6, 3,395 s in the signoff run of commit 3161042; in that of 731f1f7 it ran into its 60-minute limit (pending run-cost)
    * - 4
      - droop budget at typical Cf2, default gmin 1e-12 S
      - risks hold_droop_hot
      - 7.0 pA budget, gmin 1e-15 S in the hold bench
-     - hold bench, not built yet
+     - hold bench at ff_hot, 7.0 pF, held after X, gmin 1e-15 S: +1.174 mV over the 256 us ramp in the signoff run of commit 731f1f7 (0.203 mV of it the switch step at the ramp start)
    * - 5
      - released Cs2 input plate leaks differently in each phase
      - blocks hold_droop_hot
      - NMOS T-switch at the gain summing node with its inner node on VG0 (rg_core)
-     - hold bench, not built yet
+     - the same run: +1.174 mV, 3.4 pA into the summing node as the bench reckons it
    * - 6
      - fast-test ramp stopped at count 127, OVF never in fast-test
      - risks conversion_fast
@@ -71,7 +71,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - comparator offset depends on input level
      - costs margin
      - complementary preamplifier, offset change under 1 mV
-     - comparator mismatch bench, not built yet
+     - comp_offset bench, 10 seeds: 0.500 mV worst at tt in the signoff run of commit 731f1f7, 0.531 mV at ss_cold and 0.469 mV at ff_hot in runs of the same bench outside CI
    * - 13
      - skew between EXC and Coff edges saturates the op-amps
      - costs settling
@@ -106,12 +106,12 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - kit dantenna leaks 0.5 nA on the held node
      - blocks hold_droop_hot after layout
      - no antenna diode or PMOS on held or integrating nets
-     - extracted hold bench, not built yet
+     - the schematic gives +1.174 mV at ff_hot; the extracted hold bench waits for the layout (pending layout-rg_core)
    * - 20
      - 3.6 V across thick-oxide gates rated 3.3 V
      - reliability
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on full-swing devices
-     - largest voltages not yet printed by the conversion bench
+     - ``make stress`` at ff_hot, 3.6 V: every thick-oxide device within 3.7 V, worst 3.696 V; 1.59 V on rg_lslv's 1.2 V PMOS (pending stress-thin-oxide); the conversion bench does not print them
    * - 21
      - trip entering the logic with no stated timing
      - risks every code
@@ -136,7 +136,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - run time of the hold bench and the model
      - risks time-outs
      - early exit, held hold bench, short model runs
-     - each bench prints its time points
+     - each bench prints its time points and ``rusage all``; in the signoff run of commit 731f1f7 the hold bench took 3,312 s at 197 points a held cycle (pending run-cost); the model is not built
    * - 26
      - trip at the last count lost to the latency
      - risks conversion_fast
@@ -201,7 +201,7 @@ The first cut was read again once it had landed. Each case below was found by a 
      - the conversion deck stopped at 320 us
      - risks every case above 6.7 pF and OVF
      - stop time from the longest conversion, 3 x 2085 cycles after START, with ``stop when`` DONE
-     - ``benches/conversion.sp``
+     - ``benches/conversion.sp``; the normal-mode run at 7.0 pF to DONE is not made yet: ``signoff sim signoff/raven_gauge.toml conversion --corner tt --at cx=7e-12`` ran into the bench's 60-minute limit
 
 Review of the converting circuit and of the second revision
 -----------------------------------------------------------
