@@ -99,10 +99,10 @@ xwvhold vhold 0 cparasitic c=150f
 xwstair stair 0 cparasitic c=150f
 
 * Stand in for the ramp with a staircase of 0.95 mV a cycle from 0.35 V
-* through 1 kohm. Each step takes 1 ns, 2 ns after a rising edge of the gated
-* clock, where the ramp takes its step, and the decision at the falling edge
-* after it sees the step settled.
-bstair stair_s 0 v={0.35 + 0.95m*(floor(max((time-tramp0-tclk-2n)/tclk, 0)) + min((max((time-tramp0-tclk-2n)/tclk, 0) - floor(max((time-tramp0-tclk-2n)/tclk, 0)))*tclk/1n, 1))}
+* through 1 kohm. Each step takes 1 ns, 2.5 ns after a falling edge of the
+* gated clock, where the ramp takes its step, so the decision at the next
+* falling edge sees it settled.
+bstair stair_s 0 v={0.35 + 0.95m*(floor(max((time-tramp0-1.5*tclk-2.5n)/tclk, 0)) + min((max((time-tramp0-1.5*tclk-2.5n)/tclk, 0) - floor(max((time-tramp0-1.5*tclk-2.5n)/tclk, 0)))*tclk/1n, 1))}
 rstair stair_s stair 1k
 
 * Cf2 meter, a 1 V/us ramp on the output plate of a second array

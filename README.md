@@ -32,7 +32,7 @@ Every row of the specification is in `signoff/raven_gauge.toml` through its lock
 | phase_margin_gain | at least 55 degrees | 81.2 (worst, ss_cold) | stab_gain |
 | phase_margin_ramp | at least 55 degrees | 62.5 (worst, ff_hot) | stab_ramp |
 | bias_startup | 95 to 105 % | 100.0 at every corner and supply ramp from 1 us to 1 ms | startup |
-| hold_droop_hot | within 2 mV | +1.174 mV at ff_hot (switch step at the ramp start 0.203 mV) | hold bench, ff_hot, whole run |
+| hold_droop_hot | within 2 mV | +1.174 mV at ff_hot (switch step at the ramp start 0.203 mV), with the bench's staircase still stepping after the rising clock edge; the bench now steps it after the falling edge, as the ramp does, and has not been run whole since | hold bench, ff_hot, whole run |
 | comp_offset_change (the project's own) | at most 1 mV | 0.500 mV worst over 10 seeds at tt (the row names no corner, so it runs at tt); 0.531 mV at ss_cold and 0.469 mV at ff_hot, once each outside CI | comp_offset bench, 10 seeds |
 | logic_reset | 0 unknown output bits | 0 in reset and after release | `signoff sim signoff/raven_gauge.toml logic --corner tt` (Icarus) |
 | flow_violations | 0 | 0 (router and the PDK's KLayout DRC deck without its global density rules) | `signoff sim signoff/raven_gauge.toml flow --corner tt` |
