@@ -845,8 +845,9 @@ ran the nominal and all ten mismatch samples to their figures
 (accuracy_typ -1.129 fF, accuracy_mismatch -5.639 to -0.225 fF).
 
 The hold bench stands in for the ramp with a staircase. It stepped 2 ns
-after the rising clock edge, where the ramp stepped before the change above,
-and it now steps 2.5 ns after the falling edge. A 2 us run of the changed
+after the rising clock edge, where the ramp stepped before its step moved to
+the comparator's offset-storage half, and it now steps 2.5 ns after the
+falling edge. A 2 us run of the changed
 deck showed each step between 0.45 and 0.55 of a cycle after the rising
 edge; the whole 256 us run has not been repeated with it, so hold_droop_hot
 stands at the +1.174 mV of the old staircase.
