@@ -59,7 +59,7 @@ The first cut took 503 points a ramp cycle and 139 minutes for a whole conversio
 
 | Figure | Value | Made by |
 |---|---|---|
-| gap, delayed phase falling to opposite phase rising | 1.15 ns at tt, 1.50 ns at ss_cold, 1.08 ns at ff_hot, above each opening phase's 0.34 to 0.41 ns fall | `python3 scripts/unit_sim.py benches/unit/clkgen_phases.sp --corner tt` (and ss_cold, ff_hot) |
+| gap, delayed phase falling to opposite phase rising | 1.14 ns at tt, 1.49 ns at ss_cold, 1.08 ns at ff_hot, above each opening phase's 0.34 to 0.41 ns fall | `python3 scripts/unit_sim.py benches/unit/clkgen_phases.sp --corner tt` (and ss_cold, ff_hot) |
 | last edge of a clock transition after the 1.2 V clock edge | 2.89 ns at tt, 3.89 ns at ss_cold, 2.81 ns at ff_hot (plan: 4 ns) | the same unit bench |
 | comparator decision, 0.5 mV overdrive | 0.95 ns at tt, 1.07 ns at ss_cold, 1.09 ns at ff_hot, 0.76 to 1.35 ns before the latch clock falls | `python3 scripts/unit_sim.py benches/unit/decision_path.sp --corner tt` (and ss_cold, ff_hot) |
 | fast-test ramp residual at the decision, over 0.35 to 2.3 V | spread 0.23 mV at tt, 0.30 mV at ss_cold, 0.12 mV at ff_hot, around 0.91, 3.84 and 0.60 mV | `python3 scripts/unit_sim.py benches/unit/ramp_fast.sp --corner tt` (and ss_cold, ff_hot) |
