@@ -201,7 +201,7 @@ The first cut was read again once it had landed. Each case below was found by a 
      - the conversion deck stopped at 320 us
      - risks every case above 6.7 pF and OVF
      - stop time from the longest conversion, 3 x 2085 cycles after START, with ``stop when`` DONE
-     - ``benches/conversion.sp``; the normal-mode run at 7.0 pF to DONE is not made yet: ``signoff sim signoff/raven_gauge.toml conversion --corner tt --at cx=7e-12`` ran into the bench's 60-minute limit
+     - ``benches/conversion.sp``; a normal-mode conversion at 7.0 pF ran to DONE outside CI, from the run folder of the conversion bench of commit 731f1f7 with cx at 7.0 pF and no time limit: N0 101, Nr 1319, Nx 1322, no OVF or UNDER, cx_error_fF +1.83, 131.2 uA, 2,754 ramp cycles at 197 points each, 4,725 s (through ``signoff sim`` it runs into the bench's 60-minute limit)
 
 Review of the converting circuit and of the second revision
 -----------------------------------------------------------
