@@ -19,9 +19,10 @@
 * and 2.74, 3.84 and 2.57 ns after a falling one.
 
 * The clock shifter's rise slows with every device on clk, so clk drives only
-* p1, lat and the first copy. In each phase NOR the pull-down on the other
-* half's delayed phase never switches the output, because the clock input is
-* already high when that phase rises; it only holds the level and is 1 um.
+* p1, lat, the first copy and p2's keeper. In each phase NOR the pull-down on
+* the other half's delayed phase never switches the output, because the clock
+* input is already high when that phase rises; it only holds the level, 1 um
+* in p1 and 3 um in the three NORs whose other phase sits at the supply end.
 
 * clock copies
 * light load on clk
