@@ -42,7 +42,7 @@ xsensor exc sense vdda 0 rg_sensor cx={cx}
 vclk clk_s 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
 
 * one phase: idle to ARM 0, ARM 16, EXCITE 16, HOLD 2, then the ramp
-vrst1 rst1_s 0 pwl(0 {vddd} {tarm+13*tclk+1n} {vddd} {tarm+13*tclk+2n} 0 {thold0+tclk+1n} 0 {thold0+tclk+2n} {vddd})
+vrst1 rst1_s 0 pwl(0 {vddd} {tarm+6*tclk+1n} {vddd} {tarm+6*tclk+2n} 0 {thold0+tclk+1n} 0 {thold0+tclk+2n} {vddd})
 vrst2 rst2_s 0 pwl(0 {vddd} {tarm+14*tclk+1n} {vddd} {tarm+14*tclk+2n} 0)
 vsmp smp_s 0 pwl(0 {vddd} {thold0+1n} {vddd} {thold0+2n} 0)
 vdrv drv_s 0 pwl(0 0 {tarm+16*tclk+1n} 0 {tarm+16*tclk+2n} {vddd} {tramp0+1n} {vddd} {tramp0+2n} 0)

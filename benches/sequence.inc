@@ -5,7 +5,7 @@
 
 * sequence of one phase, 40 cycles: ARM 16, EXCITE 16, HOLD 2, ramp 6
 vclk clk_s 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
-vrst1 rst1_s 0 pulse({vddd} 0 {13*tclk+1n} 1n 1n {20*tclk-1n} {tphase})
+vrst1 rst1_s 0 pulse({vddd} 0 {6*tclk+1n} 1n 1n {27*tclk-1n} {tphase})
 vrst2 rst2_s 0 pulse({vddd} 0 {14*tclk+1n} 1n 1n {26*tclk-1n} {tphase})
 vsmp smp_s 0 pulse({vddd} 0 {32*tclk+1n} 1n 1n {8*tclk-1n} {tphase})
 vdrv drv_s 0 pulse(0 {vddd} {16*tclk+1n} 1n 1n {18*tclk-1n} {tphase})

@@ -851,3 +851,58 @@ falling edge. A 2 us run of the changed
 deck showed each step between 0.45 and 0.55 of a cycle after the rising
 edge; the whole 256 us run has not been repeated with it, so hold_droop_hot
 stands at the +1.174 mV of the old staircase.
+
+Held Z level set by the C-to-V's release transient
+--------------------------------------------------
+
+Fast-test stored N0 = 2 at mismatch seed 3 (tt and ss_cold) and 9 or 10 at
+seed 2, and the held Z level of the 30 accuracy samples spread from 0.387
+to 0.492 V (CI run of commit 2d5d0d6), a standard deviation of 36 mV at tt.
+The spread follows the seed, not the corner, so it is mismatch. The
+accuracy waveforms of that run (v1, SENSE and VHOLD are saved) show where it
+comes from. When the C-to-V reset opens (ARM 13), SENSE steps by -1.7 mV at
+tt, +1.2 mV at seed 2 and -5.6 mV at seed 3, with the C-to-V op-amp's offset,
+and v1 recovers with a time constant of about 150 ns, the C-to-V loop's
+feedback factor Cf1 over the whole SENSE capacitance. Cf2 opened one cycle
+later (ARM 14), while v1 was still 2, 7 and 14 mV from its settled level,
+and the gain stage took what remained of the recovery, times four, as if it
+were charge: VHOLD moved by -4, +43 and -62 mV before the plates stepped.
+Every phase carries the same error, so it cancels in the ratio, but it moves
+N0 in both modes.
+
+Fix. The C-to-V reset now opens at ARM 6, eight cycles (about seven time
+constants) before Cf2 opens at ARM 14. The sequencer's ``RST1_OPEN``, the
+bench-driven sequence of the accuracy deck, the hold bench and the logic
+testbench's sequence table changed with it. The C-to-V reset stays closed
+from HOLD 1 through RAMP into ARM, so it still has at least six cycles to
+settle Cf1 in the first phase.
+
+Runs on the changed sequence (``python3 scripts/unit_sim.py
+benches/accuracy.sp --corner tt --seed S --param cx=6p`` for the held
+levels, ``python3 scripts/unit_sim.py benches/fasttest.sp --corner C --seed
+S --param cx=6p --option method=gear`` for fast-test):
+
+============================== ================== ==================
+Figure                         C-to-V open ARM 13 C-to-V open ARM 6
+============================== ================== ==================
+held Z level, tt seed 2 (V)    0.4673             0.4317
+held Z level, tt seed 3 (V)    0.3610             0.4302
+cx_error_fF, tt seed 2         -6.40              -0.78
+cx_error_fF, tt seed 3         -2.67              -1.91
+============================== ================== ==================
+
+Fast-test N0 at 6.0 pF and mismatch seeds 1, 2 and 3:
+
+======== ================== ==================
+Corner   C-to-V open ARM 13 C-to-V open ARM 6
+======== ================== ==================
+tt       5, 9, 2            7, 7, 7
+ss_cold  4, 7, 2            6, 6, 6
+ff_hot   5, 9, 4            7, 8, 7
+======== ================== ==================
+
+The first column is the circuit of commit 731f1f7, the second the same
+circuit with the C-to-V reset opened at ARM 6; cx_error_fF of the second
+stayed within -7.8 and +5.9. ``signoff sim signoff/raven_gauge.toml
+fasttest --corner tt`` on the changed sequence stored N0 = 7, Nr = 80 and
+Nx = 32 and 80 (cx_error_fF +12.09 and -1.87).

@@ -232,7 +232,7 @@ README.
      - the fast-test target "settled to a tenth of a normal step" needs about 138 ns of settling and cost 60 degrees of ramp margin in the one recorded attempt
      - risks phase_margin_ramp
      - the target is the one the ratio needs: the residual at the decision the same within 1.5 mV over 0.35 to 2.3 V; a 2 pF summing-node capacitor takes the kick of the sixteen-unit step, the second stage runs at 64 units, and the ramp steps in the comparator's offset-storage half
-     - ``benches/unit/ramp_fast.sp`` (bench-pulse phases): the residual at the decision spreads 0.23, 0.30 and 0.12 mV over 0.35 to 2.3 V at tt, ss_cold and ff_hot, around 0.91, 3.84 and 0.60 mV; stab_ramp 64.0 degrees at tt; fast-test N0 = 6, 6 and 7 at the three corners, and 3 to 10 at mismatch seeds 1 to 3 (10 at ff_hot, seed 2, from the spread of the held Z level, so the item stays open as pending ramp-fast-settling)
+     - ``benches/unit/ramp_fast.sp`` (bench-pulse phases): the residual at the decision spreads 0.23, 0.30 and 0.12 mV over 0.35 to 2.3 V at tt, ss_cold and ff_hot, around 0.91, 3.84 and 0.60 mV; stab_ramp 64.0 degrees at tt; fast-test N0 = 6, 6 and 7 at the three corners; at mismatch seeds 1 to 3 N0 first ranged from 2 to 10 with the spread of the held Z level, and after finding 44 it is 7, 7, 7 at tt, 6, 6, 6 at ss_cold and 7, 8, 7 at ff_hot
    * - 38
      - the budgets of 250 points a ramp cycle and 300 devices gave a 52-minute conversion
      - risks conversion_typ and supply_current_typ
@@ -263,6 +263,11 @@ README.
      - costs run time in every whole-circuit bench
      - the stops came from the first cut's RC-slowed delay stages; the revised decks run at ngspice's default and agree with a reltol 1e-4 reference
      - design notes, default charge tolerance: the cases traced and the reference comparison
+   * - 44
+     - the held Z level spread from 0.387 to 0.492 V over the accuracy samples (36 mV standard deviation at tt), and fast-test N0 from 2 to 10 over mismatch seeds 1 to 3; found by a run of this circuit, not in the plan
+     - risks UNDER in fast-test and N0 inside 60 to 140 in normal mode
+     - the plan opens the C-to-V reset at ARM 13 and Cf2 at ARM 14, one cycle apart, while the C-to-V recovers from its release with a time constant of about 150 ns and an offset-dependent step; the C-to-V reset now opens at ARM 6, eight cycles before Cf2
+     - accuracy deck at tt, seeds 2 and 3: held Z level 0.4673 and 0.3610 V before, 0.4317 and 0.4302 V after; fast-test N0 at seeds 1 to 3 within 6 to 8 at the three corners; the logic testbench's sequence table; design notes, held Z level set by the C-to-V's release transient
 
 Second reading of the plan
 --------------------------

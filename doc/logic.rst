@@ -56,7 +56,7 @@ a control listed against a cycle changes at the clock edge that begins it.
 Cycle     rst1    rst2   smp    drv    rstr   clr    notes
 ========= ======= ====== ====== ====== ====== ====== ======
 ARM 0     1       1      1      0      1      1      selr and selx set
-ARM 13    0       1      1      0      1      1
+ARM 6     0       1      1      0      1      1
 ARM 14    0       0      1      0      1      1
 EXCITE 0  0       0      1      1      1      1      plates step
 HOLD 0    0       0      0      1      1      1      VHOLD held

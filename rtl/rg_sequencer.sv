@@ -42,7 +42,9 @@ module rg_sequencer (
     localparam logic [3:0] ARM_LAST = 4'd15;
     localparam logic [3:0] EXCITE_LAST = 4'd15;
     localparam logic [3:0] HOLD_LAST = 4'd1;
-    localparam logic [3:0] RST1_OPEN = 4'd13;
+    // the C-to-V reset opens eight cycles before Cf2: its release transient
+    // (about 150 ns a time constant) settles before Cs2 takes its level
+    localparam logic [3:0] RST1_OPEN = 4'd6;
     localparam logic [3:0] RST2_OPEN = 4'd14;
     localparam logic [3:0] TRIP_LATENCY = 4'd3;
     localparam logic [10:0] LAST_NORMAL = 11'd2047;

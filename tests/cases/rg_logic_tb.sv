@@ -110,7 +110,7 @@ module rg_logic_tb;
     function automatic controls_t expected(input int phase, input int step, input bit fast_level);
         logic r1, r2, s, d, rr, c;
         if (step < 16) begin
-            {r1, r2, s, d, rr, c} = {step < 13, step < 14, 1'b1, 1'b0, 1'b1, 1'b1};
+            {r1, r2, s, d, rr, c} = {step < 6, step < 14, 1'b1, 1'b0, 1'b1, 1'b1};
         end else if (step < 32) begin
             {r1, r2, s, d, rr, c} = 6'b001111;
         end else if (step == 32) begin
@@ -211,7 +211,7 @@ module rg_logic_tb;
         origin = 0;
         for (int phase = 0; phase < 3; phase++) begin
             found = edges(origin + 1, origin + 33 + ramp_cycles[phase], origin);
-            wanted = " rst1-@13 rst2-@14 drv+@16 smp-@32 rst1+@33 drv-@34 rstr-@34 clr-@34";
+            wanted = " rst1-@6 rst2-@14 drv+@16 smp-@32 rst1+@33 drv-@34 rstr-@34 clr-@34";
             check(found == wanted,
                   $sformatf("%s: phase %s switch edges%s", name, phase_names[phase], found));
             origin += 34 + ramp_cycles[phase];
