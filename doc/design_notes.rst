@@ -849,8 +849,9 @@ after the rising clock edge, where the ramp stepped before its step moved to
 the comparator's offset-storage half, and it now steps 2.5 ns after the
 falling edge. A 2 us run of the changed
 deck showed each step between 0.45 and 0.55 of a cycle after the rising
-edge; the whole 256 us run has not been repeated with it, so hold_droop_hot
-stands at the +1.174 mV of the old staircase.
+edge. The whole 256 us run with it gave +1.176 mV on commit f4b2079 and
++1.254 mV on commit d8fda50 (C-to-V reset opened at ARM 6), each in a
+``.ci/run`` on a fresh clone.
 
 Held Z level set by the C-to-V's release transient
 --------------------------------------------------
@@ -906,3 +907,84 @@ circuit with the C-to-V reset opened at ARM 6; cx_error_fF of the second
 stayed within -7.8 and +5.9. ``signoff sim signoff/raven_gauge.toml
 fasttest --corner tt`` on the changed sequence stored N0 = 7, Nr = 80 and
 Nx = 32 and 80 (cx_error_fF +12.09 and -1.87).
+
+Over the ten mismatch seeds of ``signoff sim signoff/raven_gauge.toml
+accuracy --corner C`` (the deck as it now stands) the held Z level spans
+0.4274 to 0.4342 V at tt, 0.4522 to 0.4590 V at ss_cold and 0.4174 to
+0.4231 V at ff_hot, and accuracy_mismatch is -3.135 fF worst, against
+-6.944 fF with the reset opened at ARM 13. In the CI run of commit d8fda50
+the whole conversion at tt stored N0 = 113, Nr = 1331 and Nx = 522
+(cx_error_fF +2.09), and fast-test N0 = 7, 6 and 8 at tt, ss_cold and
+ff_hot. In the conversion the held levels moved the other way from the
+accuracy deck's: Z, R and X each lay 9 to 11 mV higher than on commit
+f4b2079 (0.4569, 1.6130 and 0.8447 V half a microsecond after each hold
+edge, from the saved waveforms of the two CI runs), and VHOLD rose 6 mV in
+the cycle after Cf2 opened, where it fell 4 mV before. At tt nominal the
+accuracy deck's Z fell 16 mV. The shift is common to the three phases within
+1.3 mV and cancels in the ratio; its cause (the conversion's Z phase starts
+2 us after power-up, the accuracy deck's after a whole settling phase) is not
+traced. ``make stress`` at ff_hot on the changed sequence found every
+thick-oxide device within 3.7 V (worst 3.696 V); in that run the comparator
+did not trip, so rg_lslv's latch did not switch.
+
+Accuracy run stopped at a clock edge
+------------------------------------
+
+With the C-to-V reset opened at ARM 6, ``.ci/run`` on a fresh clone of
+commit d8fda50 ended SIGNOFF FAIL: the accuracy run of mismatch sample 6 at
+tt stopped with 'timestep too small' at 4.313 us, 0.6 ns into the bench
+clock's falling edge (the first in RAMP of the settling phase), naming
+xtop.absent. Every other run of that CI run gave its figure. Rerun from its
+run folder with every node saved, the stop came at the same instant; no node
+moved but the bench's clock buffer, and xtop.absent stood at 0.9 mV. With
+ngspice's sparse solver in place of KLU it stopped at the same instant,
+naming xtop.ib_ramp, and with itl4 40 it stopped as before: Newton fails to
+converge at a node that does not move even as the step shrinks. That points
+at the convergence test rather than at the circuit's waveform; the cause
+inside the solver is not found. Runs of the same folder to 4.32 us:
+
+================================== ==============
+Change                             Result
+================================== ==============
+none                               stopped
+sparse solver (no KLU)             stopped
+itl4 40                            stopped
+rshunt 1e15 ohm                    stopped
+reltol 1e-4                        ran through
+trtol 1                            ran through
+largest step 1 ns                  ran through
+trapezoidal integration            ran through
+rshunt 1e13 ohm                    ran through
+vntol 10 uV                        ran through
+abstol 10 pA                       ran through
+================================== ==============
+
+The accuracy deck now sets a current tolerance of 10 pA. Against a reltol
+1e-4 run at tt (nominal), the held levels moved by at most 0.05 mV with it,
+and cx_error_fF by 0.003 fF. The decks that judge droop (hold) and the other
+whole-circuit decks keep ngspice's 1 pA; they ran through in that CI run.
+
+The same CI run took 50 minutes and 201.7 CPU-minutes (user) plus 0.9
+(sys) on 8 cores, above the 200 allowed, with the stopped run counted at its
+25 s. Of that, ngspice took about 198 minutes: accuracy 62 (31 runs), hold
+45, conversion 50, fast-test 28 and the comparator bench 13. The accuracy
+deck's 2 ns largest step forces 62 of its 120 points a cycle in the cycles
+where nothing switches. The deck now runs at 4 ns:
+
+========================================= ======= ======= ======= ========== ==========
+tt, nominal, abstol 10 pA                 Z (V)   R (V)   X (V)   cx_error   iterations
+========================================= ======= ======= ======= ========== ==========
+reference: reltol 1e-4, 2 ns, abstol 1 pA 0.42841 1.58765 0.81454 -1.972 fF  134,451
+reltol 1e-4, 2 ns                         0.42845 1.58760 0.81455 -1.969 fF  133,448
+reltol 1e-3, 2 ns (before)                0.42902 1.58800 0.81506 -1.966 fF  81,279
+reltol 1e-3, 3 ns                         0.42893 1.58803 0.81500 -1.986 fF  74,885
+reltol 1e-3, 4 ns (now)                   0.42869 1.58804 0.81485 -1.972 fF  70,912
+reltol 1e-3, 5 ns                         0.42871 1.58803 0.81487 -1.960 fF  70,823
+========================================= ======= ======= ======= ========== ==========
+
+The 0.1 mV that the solver settings were first held to is missed on this
+circuit by the 2 ns setting as well (0.44 to 0.61 mV above the reference);
+the error is the same in Z, R and X within 0.2 mV and leaves cx_error_fF
+within 0.02 fF of the reference. The 4 ns step lies closer to the reference
+than the 2 ns one in every phase, so it is taken for the accuracy deck. The
+hold, conversion and fast-test decks were not compared at 4 ns and keep 2 ns.

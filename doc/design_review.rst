@@ -26,17 +26,17 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - every normal-mode ramp ran to 2048 counts, 37 minutes
      - blocks conversion_typ
      - sequencer leaves RAMP one cycle after the trip
-     - the conversion bench prints its time points and ``rusage all``: 2,504 s for the whole conversion at tt in the CI run of commit 2d5d0d6, 3,395 s in the signoff run of commit 3161042; in that of 731f1f7 it ran into its 60-minute limit (pending run-cost)
+     - the conversion bench prints its time points and ``rusage all``: 2,504 s for the whole conversion at tt in the CI run of commit 2d5d0d6, 3,395 s in the signoff run of commit 3161042; in that of 731f1f7 it ran into its 60-minute limit; 2,995 s, 1.51 s a ramp cycle, in the CI run of commit d8fda50 (pending run-cost)
    * - 4
      - droop budget at typical Cf2, default gmin 1e-12 S
      - risks hold_droop_hot
      - 7.0 pA budget, gmin 1e-15 S in the hold bench
-     - hold bench at ff_hot, 7.0 pF, held after X, gmin 1e-15 S: +1.174 mV over the 256 us ramp in the signoff run of commit 731f1f7 (0.203 mV of it the switch step at the ramp start)
+     - hold bench at ff_hot, 7.0 pF, held after X, gmin 1e-15 S: +1.254 mV over the 256 us ramp in the CI run of commit d8fda50 (0.204 mV of it the switch step at the ramp start); +1.174 mV in the signoff run of commit 731f1f7, whose staircase stepped after the rising clock edge
    * - 5
      - released Cs2 input plate leaks differently in each phase
      - blocks hold_droop_hot
      - NMOS T-switch at the gain summing node with its inner node on VG0 (rg_core)
-     - the same run: +1.174 mV, 3.4 pA into the summing node as the bench reckons it
+     - the CI run of commit d8fda50: +1.254 mV, 3.7 pA into the summing node as the bench reckons it
    * - 6
      - fast-test ramp stopped at count 127, OVF never in fast-test
      - risks conversion_fast
@@ -106,7 +106,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - kit dantenna leaks 0.5 nA on the held node
      - blocks hold_droop_hot after layout
      - no antenna diode or PMOS on held or integrating nets
-     - the schematic gives +1.174 mV at ff_hot; the extracted hold bench waits for the layout (pending layout-rg_core)
+     - the schematic gives +1.254 mV at ff_hot (CI run of commit d8fda50); the extracted hold bench waits for the layout (pending layout-rg_core)
    * - 20
      - 3.6 V across thick-oxide gates rated 3.3 V
      - reliability
@@ -136,7 +136,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - run time of the hold bench and the model
      - risks time-outs
      - early exit, held hold bench, short model runs
-     - each bench prints its time points and ``rusage all``; in the signoff run of commit 731f1f7 the hold bench took 3,312 s at 197 points a held cycle (pending run-cost); the model is not built
+     - each bench prints its time points and ``rusage all``; in the CI run of commit d8fda50 the hold bench took 2,681 s at 197 points a held cycle (pending run-cost); the model is not built
    * - 26
      - trip at the last count lost to the latency
      - risks conversion_fast
@@ -257,7 +257,7 @@ README.
      - the held output droops 1.592 mV of the 2 mV on the schematic, and extraction adds junctions and coupling
      - risks hold_droop_hot after layout
      - layout keeps PMOS and diodes off the held net; the droop printed before and after extraction
-     - hold bench at ff_hot on the schematic in CI: +1.383 mV; the extracted core is not built yet (pending layout-rg_core)
+     - hold bench at ff_hot on the schematic in the CI run of commit d8fda50: +1.254 mV; the extracted core is not built yet (pending layout-rg_core)
    * - 43
      - the whole-circuit decks set a charge tolerance of 1e-15 C against 'timestep too small' stops, at 1.75 times the points
      - costs run time in every whole-circuit bench
