@@ -14,9 +14,10 @@ accuracy: held front-end outputs of the Z, R and X phases
 save i(vmpr) i(vmpo) v(xtop.vhold) v(xtop.smp_h) v(xtop.xcore.v1) v(sense) v(exc)
 
 * run four phases from power-up, largest step 4 ns
-* Against a reltol 1e-4 run at 2 ns (tt, nominal), the held levels lie 0.24 to
-* 0.39 mV above it at 4 ns and 0.44 to 0.61 mV above it at the 2 ns used
-* before, the same in the three phases, and cx_error_fF agrees within 0.01 fF;
+* Against a reltol 1e-4 run at 2 ns (tt, nominal), the held levels lie 0.28 to
+* 0.39 mV above it at 4 ns and 0.35 to 0.61 mV above it at the 2 ns used
+* before, much the same in the three phases, and cx_error_fF agrees within
+* 0.01 fF;
 * 4 ns takes 13 % fewer Newton iterations (design notes, accuracy run stopped
 * at a clock edge)
 tran 4n 20u uic

@@ -862,12 +862,13 @@ to 0.492 V (CI run of commit 2d5d0d6), a standard deviation of 36 mV at tt.
 The spread follows the seed, not the corner, so it is mismatch. The
 accuracy waveforms of that run (v1, SENSE and VHOLD are saved) show where it
 comes from. When the C-to-V reset opens (ARM 13), SENSE steps by -1.7 mV at
-tt, +1.2 mV at seed 2 and -5.6 mV at seed 3, with the C-to-V op-amp's offset,
+tt, +1.2 mV at seed 2 and -5.6 mV at seed 3, with the sample's mismatch,
 and v1 recovers with a time constant of about 150 ns, the C-to-V loop's
 feedback factor Cf1 over the whole SENSE capacitance. Cf2 opened one cycle
 later (ARM 14), while v1 was still 2, 7 and 14 mV from its settled level,
 and the gain stage took what remained of the recovery, times four, as if it
-were charge: VHOLD moved by -4, +43 and -62 mV before the plates stepped.
+were charge: VHOLD ended 4 mV below, 43 mV above and 62 mV below its reset
+level, most of it in the cycles between Cf2 opening and the plates' step.
 Every phase carries the same error, so it cancels in the ratio, but it moves
 N0 in both modes.
 
@@ -983,8 +984,10 @@ reltol 1e-3, 5 ns                         0.42871 1.58803 0.81487 -1.960 fF  70,
 ========================================= ======= ======= ======= ========== ==========
 
 The 0.1 mV that the solver settings were first held to is missed on this
-circuit by the 2 ns setting as well (0.44 to 0.61 mV above the reference);
-the error is the same in Z, R and X within 0.2 mV and leaves cx_error_fF
-within 0.02 fF of the reference. The 4 ns step lies closer to the reference
-than the 2 ns one in every phase, so it is taken for the accuracy deck. The
-hold, conversion and fast-test decks were not compared at 4 ns and keep 2 ns.
+circuit by the 2 ns setting as well (0.35 to 0.61 mV above the reference);
+the error is the same in Z, R and X within 0.26 mV and leaves cx_error_fF
+within 0.01 fF of the reference. At 4 ns the held levels lie 0.28 to
+0.39 mV above the reference: closer than at 2 ns in Z and X, 0.03 mV
+further in R, and cx_error_fF equals the reference's. So 4 ns is taken for
+the accuracy deck. The hold, conversion and fast-test decks were not
+compared at 4 ns and keep 2 ns.
