@@ -19,7 +19,7 @@ The analog runs on sg13_hv MOS from VDDA (2.7 to 3.6 V). The sequencer, the 11-b
 
 ## Results
 
-Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met stands in `signoff/pending` with its reason. Unless a row says otherwise, each figure comes from one `.ci/run` on a fresh clone of commit d8fda50 (empty HOME, 8 cores, eight ngspice runs at a time). That run ended SIGNOFF FAIL, because one accuracy run (mismatch sample 6 at tt) stopped with 'timestep too small'; the accuracy deck then took a current tolerance of 10 pA and a 4 ns largest step (design notes, accuracy run stopped at a clock edge), and the accuracy rows come from `signoff sim signoff/raven_gauge.toml accuracy --corner C` on that deck at tt, ss_cold and ff_hot, where all 33 runs gave their figures. No figure is signed off. Every figure is from the schematic, since no block is drawn yet.
+Every row of the specification is in `signoff/raven_gauge.toml` through its locked limits, and every row that is not met stands in `signoff/pending` with its reason. Unless a row says otherwise, each figure comes from one `.ci/run` on a fresh clone of commit 4b9c932 (empty HOME, 8 cores, eight ngspice runs at a time), which ended SIGNOFF OPEN with every whole-circuit row met. No figure is signed off. Every figure is from the schematic, since no block is drawn yet.
 
 | Row | Limit | Figure (schematic) | Made by |
 |---|---|---|---|
@@ -43,17 +43,17 @@ The logic bench prints no failures figure yet, because its self-checking bench a
 
 ### Run time
 
-Each whole-circuit bench prints its cost with `rusage all`, and the conversion and fast-test decks print their PSP MOS count (311, beside 4 of the kit's R3 resistors) and their time points a ramp cycle, counted while RSTR is low. The figures are from the CI run of commit d8fda50, eight runs sharing the 8 cores, one thread each.
+Each whole-circuit bench prints its cost with `rusage all`, and the conversion and fast-test decks print their PSP MOS count (311, beside 4 of the kit's R3 resistors) and their time points a ramp cycle, counted while RSTR is low. The figures are from the CI run of commit 4b9c932, eight runs sharing the 8 cores, one thread each.
 
 | Bench | Clock cycles | Time points a cycle | Wall time | Target |
 |---|---|---|---|---|
-| accuracy (one of 31 runs) | 160 | about 120 | 103 to 147 s at a 2 ns largest step; 92 to 133 s at 4 ns (nine runs sharing the 8 cores) | 1 minute |
-| fasttest (one of 6 runs) | 96 to 225 ramp cycles | 186 to 195 a ramp cycle | 201 to 379 s | 3 minutes |
-| conversion at tt, whole | 1,978 ramp cycles of 2,107 | 196 a ramp cycle | 2,995 s, 1.51 s a ramp cycle with the cycles outside RAMP counted in | at most 1.5 s a ramp cycle and 50 minutes (goal 1.2 s and 40 minutes) |
-| hold at ff_hot, whole, 2 ns step | about 2,100 | 197 | 2,681 s | 120 points a held cycle, 25 minutes |
-| CI, `time .ci/run` | | | 50 minutes, 201.7 CPU-minutes user and 0.9 sys (one accuracy run stopped at 25 s); before the accuracy deck's 4 ns step | at most 60 minutes and 200 CPU-minutes (aim 30 minutes) |
+| accuracy (one of 31 runs) | 160 | about 120 | 78 to 101 s at a 4 ns largest step | 1 minute |
+| fasttest (one of 6 runs) | 96 to 225 ramp cycles | 186 to 195 a ramp cycle | 168 to 331 s | 3 minutes |
+| conversion at tt, whole | 1,978 ramp cycles of 2,107 | 196 a ramp cycle | 2,620 s, 1.32 s a ramp cycle with the cycles outside RAMP counted in | at most 1.5 s a ramp cycle and 50 minutes (goal 1.2 s and 40 minutes) |
+| hold at ff_hot, whole, 2 ns step | about 2,100 | 197 | 2,383 s | 120 points a held cycle, 25 minutes |
+| CI, `time .ci/run` | | | 43.8 minutes, 171.1 CPU-minutes user and 0.8 sys | at most 60 minutes and 200 CPU-minutes (aim 30 minutes) |
 
-The first cut took 503 points a ramp cycle and 139 minutes for a whole conversion; the second revision of the clock and decision path (one switching burst a clock edge, the clock gated to RAMP, ngspice's default charge tolerance) brought every whole-circuit row into CI. The accuracy, fast-test and hold decks still miss their own targets, the conversion takes 1.51 s a ramp cycle against its 1.5 s, and CI misses its aim of 30 minutes and, in the run of d8fda50, its 200 CPU-minutes; these are on the pending list. The design notes give the measurements behind each step.
+The first cut took 503 points a ramp cycle and 139 minutes for a whole conversion; the second revision of the clock and decision path (one switching burst a clock edge, the clock gated to RAMP, ngspice's default charge tolerance) brought every whole-circuit row into CI. The accuracy, fast-test and hold decks still miss their own targets, the conversion meets its 1.5 s a ramp cycle and 50 minutes but not its goal of 1.2 s and 40 minutes, and CI misses its aim of 30 minutes; these are on the pending list. The design notes give the measurements behind each step.
 
 ### Other figures
 
@@ -63,7 +63,7 @@ The first cut took 503 points a ramp cycle and 139 minutes for a whole conversio
 | last edge of a clock transition after the 1.2 V clock edge | 2.89 ns at tt, 3.89 ns at ss_cold, 2.81 ns at ff_hot (plan: 4 ns) | the same unit bench |
 | comparator decision, 0.5 mV overdrive | 0.95 ns at tt, 1.07 ns at ss_cold, 1.09 ns at ff_hot, 0.76 to 1.35 ns before the latch clock falls | `python3 scripts/unit_sim.py benches/unit/decision_path.sp --corner tt` (and ss_cold, ff_hot) |
 | fast-test ramp residual at the decision, over 0.35 to 2.3 V | spread 0.23 mV at tt, 0.30 mV at ss_cold, 0.12 mV at ff_hot, around 0.91, 3.84 and 0.60 mV | `python3 scripts/unit_sim.py benches/unit/ramp_fast.sp --corner tt` (and ss_cold, ff_hot) |
-| N0 in fast-test at 6.0 pF | 7 at tt, 6 at ss_cold, 8 at ff_hot (CI run of d8fda50); at mismatch seeds 1, 2 and 3: 7, 7, 7 at tt, 6, 6, 6 at ss_cold, 7, 8, 7 at ff_hot | fasttest bench; `python3 scripts/unit_sim.py benches/fasttest.sp --corner tt --seed 1 --param cx=6p --option method=gear` (and the other corners and seeds) |
+| N0 in fast-test at 6.0 pF | 7 at tt, 6 at ss_cold, 8 at ff_hot; at mismatch seeds 1, 2 and 3: 7, 7, 7 at tt, 6, 6, 6 at ss_cold, 7, 8, 7 at ff_hot | fasttest bench; `python3 scripts/unit_sim.py benches/fasttest.sp --corner tt --seed 1 --param cx=6p --option method=gear` (and the other corners and seeds) |
 | held Z level over 10 mismatch seeds | 0.4274 to 0.4342 V at tt, 0.4522 to 0.4590 V at ss_cold, 0.4174 to 0.4231 V at ff_hot | the accuracy runs named above |
 | largest VGS, VGD, VDS | HV 3.696 V (VGD, rg_clkgen's p1d NOR), every device within 3.7 V; LV 1.469 V (the bench's clock-gating cell); in an earlier run, where the comparator tripped, 1.589 V on rg_lslv's latch PMOS; at ff_hot, 3.6 V, over four phases | `make stress` |
 
