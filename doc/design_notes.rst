@@ -995,4 +995,4 @@ compared at 4 ns and keep 2 ns.
 Planted fault on the C-to-V Miller capacitor
 --------------------------------------------
 
-A first planted fault halved the C-to-V op-amp's Miller capacitor (1 pF in place of 2 pF). It was not caught, because the C-to-V loop keeps 76.0 degrees at ff_hot, 76.1 at tt and 77.6 at ss_cold with half the capacitor, well above the 55 degree limit (`signoff sim signoff/raven_gauge.toml stab_ctov --corner tt,ss_cold,ff_hot` on a patched copy). The planted fault is now a slipped decimal point, 0.2 pF in place of 2 pF, which gives 38.6 to 43.4 degrees over the three corners in the same bench and fails phase_margin_ctov. The design keeps its 2 pF, since its margin covers the fast-test load at ff_hot.
+A first planted fault halved the C-to-V op-amp's Miller capacitor (1 pF in place of 2 pF). It was not caught, because the C-to-V loop keeps 76.0 degrees at ff_hot, 76.1 at tt and 77.6 at ss_cold with half the capacitor, well above the 55 degree limit (`signoff sim signoff/raven_gauge.toml stab_ctov --corner tt,ss_cold,ff_hot` on a patched copy). The planted fault is now a slipped decimal point, 0.2 pF in place of 2 pF, which gives 38.6 to 43.4 degrees over the three corners in the same bench and fails phase_margin_ctov.
