@@ -996,3 +996,8 @@ Planted fault on the C-to-V Miller capacitor
 --------------------------------------------
 
 A first planted fault halved the C-to-V op-amp's Miller capacitor (1 pF in place of 2 pF). It was not caught, because the C-to-V loop keeps 76.0 degrees at ff_hot, 76.1 at tt and 77.6 at ss_cold with half the capacitor, well above the 55 degree limit (`signoff sim signoff/raven_gauge.toml stab_ctov --corner tt,ss_cold,ff_hot` on a patched copy). The planted fault is now a slipped decimal point, 0.2 pF in place of 2 pF, which gives 38.6 to 43.4 degrees over the three corners in the same bench and fails phase_margin_ctov.
+
+VDDD into an unpowered VDDA
+---------------------------
+
+The rail-order bench (`python3 scripts/unit_sim.py benches/unit/rail_order.sp --corner C`) holds one rail absent. With VDDD absent every shifter output that drives a switch gate stays below 0.17 mV and every complementary output within 5 mV of VDDA at tt, ss_cold and ff_hot, and the host references carry at most 74 nA with VDDA absent. VDDD itself feeds the unpowered rail: with VDDA held at ground it sources 28.9 uA at tt, 1.8 uA at ss_cold and 67.7 uA at ff_hot, and a VDDA left with 1 Mohm to ground rises to 0.51 V at tt and 0.78 V at ff_hot. The path has not been traced. The likely one is each shifter's pull-down, whose gate sits on VDDD, acting as a source follower from its VDDD inverter into the output node, and from there the pull-up PMOS drain junction into the VDDA well. Until it is mended, bring VDDA up no later than VDDD.
