@@ -96,8 +96,14 @@ meas ac pm_excite_cx7 find pm2 when db2=0 fall=1
 meas ac pm_arm find pm3 when db3=0 fall=1
 meas ac pm_hold find pm4 when db4=0 fall=1
 
-* worst of the four; an unset measure stops the run here
+* worst of the four
 compose margins values $&pm_excite_cx6 $&pm_excite_cx7 $&pm_arm $&pm_hold
+* Stop when a margin is missing. An unset measure drops out of compose with
+* an error, and ngspice goes on with the rest.
+if length(margins) < 4
+  echo "stab_ctov: a loop never crossed 0 dB, its margin is missing"
+  quit 1
+end
 let pm_deg = vecmin(margins)
 print pm_deg
 let points = length(frequency)

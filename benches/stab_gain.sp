@@ -83,8 +83,14 @@ meas ac pm_excite find pm1 when db1=0 fall=1
 meas ac pm_arm find pm2 when db2=0 fall=1
 meas ac pm_hold find pm3 when db3=0 fall=1
 
-* worst of the three; an unset measure stops the run here
+* worst of the three
 compose margins values $&pm_excite $&pm_arm $&pm_hold
+* Stop when a margin is missing. An unset measure drops out of compose with
+* an error, and ngspice goes on with the rest.
+if length(margins) < 3
+  echo "stab_gain: a loop never crossed 0 dB, its margin is missing"
+  quit 1
+end
 let pm_deg = vecmin(margins)
 print pm_deg
 let points = length(frequency)

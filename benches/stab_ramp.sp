@@ -152,8 +152,14 @@ meas ac pm_hold find pm3 when db3=0 fall=1
 meas ac pm_reset find pm4 when db4=0 fall=1
 meas ac pm_reset_fast find pm5 when db5=0 fall=1
 
-* worst of the five; an unset measure stops the run here
+* worst of the five
 compose margins values $&pm_step $&pm_fast $&pm_hold $&pm_reset $&pm_reset_fast
+* Stop when a margin is missing. An unset measure drops out of compose with
+* an error, and ngspice goes on with the rest.
+if length(margins) < 5
+  echo "stab_ramp: a loop never crossed 0 dB, its margin is missing"
+  quit 1
+end
 let pm_deg = vecmin(margins)
 print pm_deg
 let points = length(frequency)
