@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables convert test pytest signoff clean stress flow
+.PHONY: all tables convert test pytest signoff clean stress flow layout
 
 all: cosim tables
 
@@ -17,6 +17,10 @@ tables:
 # one conversion at tt on the default 6.0 pF sensor
 convert: cosim
 	signoff sim signoff/raven_gauge.toml conversion --corner tt --samples 0
+
+# drawn rg_core with its array and op-amps, in build/gds
+layout:
+	$(PYTHON) layout/rg_core.py
 
 # logic from RTL to a checked layout, in build/flow
 flow:

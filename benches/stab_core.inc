@@ -55,3 +55,13 @@ xwvhold vhold 0 cparasitic c=150f
 ldc_ctov sense v1 1g
 ldc_gain s2 vhold 1g
 .ends stab_core
+
+* estimated wire loads of rg_core, kept here for the schematic's loop
+.subckt rg_core_wires sense v1 pr po s2 vhold vssa
+xws1 sense vssa cparasitic c=40f
+xwv1 v1 vssa cparasitic c=30f
+xwpr pr vssa cparasitic c=20f
+xwpo po vssa cparasitic c=30f
+xws2 s2 vssa cparasitic c=10f
+xwvh vhold vssa cparasitic c=60f
+.ends rg_core_wires

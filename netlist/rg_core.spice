@@ -17,9 +17,6 @@ xhold s2 vhold c2b vg0 rst2 smp smpb vssa rg_core_hold
 * capacitor array
 xarray sense v1 pr po c2b s2 vhold vssa rg_caparray
 
-* estimated wire loads
-xwires sense v1 pr po s2 vhold vssa rg_core_wires
-
 .ends rg_core
 
 * The op-amps and groups below are also instantiated by the stability benches,
@@ -79,13 +76,3 @@ xmts1 c2b smp tmid vssa sg13_hv_nmos w=2u l=0.6u
 xmts2 tmid smp s2 vssa sg13_hv_nmos w=1u l=0.6u
 xmtsh tmid smpb vg0 vssa sg13_hv_nmos w=1u l=0.6u
 .ends rg_core_hold
-
-* estimated wire loads of rg_core
-.subckt rg_core_wires sense v1 pr po s2 vhold vssa
-xws1 sense vssa cparasitic c=40f
-xwv1 v1 vssa cparasitic c=30f
-xwpr pr vssa cparasitic c=20f
-xwpo po vssa cparasitic c=30f
-xws2 s2 vssa cparasitic c=10f
-xwvh vhold vssa cparasitic c=60f
-.ends rg_core_wires
