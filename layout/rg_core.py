@@ -13,6 +13,7 @@ OUT = ROOT / "build" / "gds" / "rg_core.gds"
 ACTIV, GATPOLY, CONT, M1, M2, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0)
 VIA1, VIA2, M3, NWELL, TGO = (19, 0), (29, 0), (30, 0), (31, 0), (44, 0)
 VIA3, M4, VIA4, M5, TOPVIA1, TM1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+TOPVIA2, TM2 = (133, 0), (134, 0)
 METALS = [M1, M2, M3, M4, M5]
 CUTS = [VIA1, VIA2, VIA3, VIA4]
 
@@ -319,7 +320,7 @@ def gap_bridge(layer, i, j, di, dj, width, net, shift=0.0):
         box(layer, x + shift - width / 2, y + reach, x + shift + width / 2, y + PITCH - reach, net)
 
 
-INSET = 4.5
+INSET = 5.0
 
 
 def unit_cell():
@@ -383,18 +384,26 @@ def array():
             topvia(x, y + PITCH / 2, "vssa")
     gap_bridge(M5, 5, 8, 0, 1, 2.0, "vssa")
 
-    # SENSE: columns joined up to a strap above the top row
-    strap_y = 9 * PITCH
-    for i in (1, 3, 4, 6, 7, 9):
-        for j in range(1, 8):
-            gap_bridge(TM1, i, j, 0, 1, 1.64, "sense")
-        x, y = centre(i, 8)
-        box(TM1, x - 0.82, y, x + 0.82, strap_y, "sense")
-    box(TM1, centre(1, 0)[0] - 0.82, strap_y - 0.82, centre(9, 0)[0] + 0.82, strap_y + 0.82, "sense")
-    sense_x = centre(4, 0)[0] + 1.5
-    topvia(sense_x, strap_y, "sense")
-    via(sense_x, strap_y, 3, 4, "sense", pad=0.6)
-    label(TM1, "sense", centre(5, 0)[0], strap_y)
+    # Branch every SENSE unit on TopMetal2 to a trunk over the next Cs2 or centre column. A Cr or
+    # Coff plate edge is then crossed once, which keeps the drives' fringe into SENSE low.
+    strap_y = centre(0, 9)[1]
+    sense_x, drop_y = 5 * PITCH, strap_y + 4.0
+    for i, trunk in ((1, 2), (3, 2), (4, 5), (6, 5), (7, 8), (9, 8)):
+        for j in range(1, 9):
+            x, y = centre(i, j)
+            cut(TOPVIA2, x, y, 0.9)
+            box(TM2, x - 1.0, y - 1.0, x + 1.0, y + 1.0, "sense")
+            box(TM2, x, y - 1.0, centre(trunk, j)[0], y + 1.0, "sense")
+    for trunk in (2, 5, 8):
+        x = centre(trunk, 0)[0]
+        box(TM2, x - 1.0, centre(trunk, 1)[1] - 1.0, x + 1.0, strap_y + 1.0, "sense")
+    box(TM2, centre(2, 0)[0] - 1.0, strap_y - 1.0, centre(8, 0)[0] + 1.0, strap_y + 1.0, "sense")
+    box(TM2, sense_x - 1.0, strap_y, sense_x + 1.0, drop_y + 1.0, "sense")
+    topvia(sense_x, drop_y, "sense")
+    box(TM1, sense_x - 0.95, drop_y - 0.95, sense_x + 0.95, drop_y + 0.95, "sense")
+    cut(TOPVIA2, sense_x, drop_y, 0.9)
+    via(sense_x, drop_y, 3, 4, "sense", pad=0.6)
+    label(TM1, "sense", sense_x, drop_y)
 
     # Cs2 top plates: columns dropped to Metal4 below the bottom row
     for i in (2, 8):
@@ -418,13 +427,13 @@ def array():
     topvia(tx, 7 * PITCH, "s2")
     via(tx, 7 * PITCH, 3, 4, "s2", pad=0.6)
     columns.setdefault(("s2", tx), []).append(7 * PITCH)
-    return columns, sense_x, strap_y
+    return columns, sense_x, drop_y
 
 
 def check():
     """Spacing between shapes of different nets on the routing layers, before the kit deck runs."""
     found = 0
-    for layer, space in ((M1, 0.18), (M2, 0.21), (M3, 0.21), (M4, 0.21), (M5, 0.21), (TM1, 1.64)):
+    for layer, space in ((M1, 0.18), (M2, 0.21), (M3, 0.21), (M4, 0.21), (M5, 0.21), (TM1, 1.64), (TM2, 2.0)):
         items = sorted((s for s in shapes if s[0] == layer and s[5]), key=lambda s: s[1])
         for n, a in enumerate(items):
             for b in items[n + 1:]:
