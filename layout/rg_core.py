@@ -405,17 +405,17 @@ def array():
     via(sense_x, drop_y, 3, 4, "sense", pad=0.6)
     label(TM1, "sense", sense_x, drop_y)
 
-    # Cs2 top plates: columns dropped to Metal4 below the bottom row
+    # Cs2 top plates: columns dropped to Metal4 under the top ring, clear of the v1 plates
     for i in (2, 8):
         for j in range(1, 8):
             gap_bridge(TM1, i, j, 0, 1, 1.64, "c2b")
-        x, y = centre(i, 1)
-        tx = x + OFFSETS["c2b"]
-        box(TM1, tx - 0.82, PITCH - 0.82, tx + 0.82, y + 0.82, "c2b")
+        x, y = centre(i, 8)
+        tx, ty = x + OFFSETS["c2b"], 9 * PITCH
+        box(TM1, tx - 0.82, y - 0.82, tx + 0.82, ty + 0.82, "c2b")
         box(TM1, x, y - 0.82, tx + 0.82, y + 0.82, "c2b")
-        topvia(tx, PITCH, "c2b")
-        via(tx, PITCH, 3, 4, "c2b", pad=0.6)
-        columns.setdefault(("c2b", tx), []).append(PITCH)
+        topvia(tx, ty, "c2b")
+        via(tx, ty, 3, 4, "c2b", pad=0.6)
+        columns.setdefault(("c2b", tx), []).append(ty)
 
     # Cf2 top plates: dropped to Metal4 above their top unit
     for j in range(3, 6):
