@@ -19,6 +19,7 @@ CUTS = [VIA1, VIA2, VIA3, VIA4]
 
 UNIT = 12.855
 PITCH = 18.0
+INSET = 5.0
 STUB, TRACK, RISER = 0.3, 0.4, 0.6
 
 library = gdstk.Library("rg_core")
@@ -221,12 +222,12 @@ def ota(prefix, x, y, nets, ntail, nout, switches):
 
     # mirror and second stage
     nmos = Row("n", x, 0, zone=prefix)
-    first = (nout // 4) // 2
-    nmos.add(out, d2, "vssa", first * 4, 2, first)
+    half = (nout // 4) // 2
+    nmos.add(out, d2, "vssa", half * 4, 2, half)
     order = "ABBABAABAB" if ntail // 4 == 5 else "ABBAAB"
     for letter in order:
         nmos.add(d1 if letter == "A" else d2, d1, "vssa", 2, 2, 1)
-    nmos.add(out, d2, "vssa", (nout // 4 - first) * 4, 2, nout // 4 - first)
+    nmos.add(out, d2, "vssa", (nout // 4 - half) * 4, 2, nout // 4 - half)
 
     # input pair
     pair = Row("p", x, 0, well=tail, zone=prefix)
@@ -260,11 +261,10 @@ def ota(prefix, x, y, nets, ntail, nout, switches):
 
 def miller(prefix, x, y, cc, rz, out, d2):
     """Miller capacitor with its nulling resistor; the resistor runs up the left side."""
-    side = (cc / 1.5e-3) ** 0.5 * 1e6
-    side = round(side / 0.005) * 0.005
+    side = snap((cc / 1.5e-3) ** 0.5 * 1e6)
     cap = pcell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u")
     place(cap, x, y)
-    length = round(max(rz - 70, 260) / 260 / 0.005) * 0.005
+    length = snap(max(rz - 70, 260) / 260)
     resistor = pcell("rppd", w="1u", l=f"{length:.3f}u")
     rx = x - 6.0
     place(resistor, rx, y)
@@ -310,17 +310,14 @@ def holds(i, j):
     return "D"
 
 
-def gap_bridge(layer, i, j, di, dj, width, net, shift=0.0):
+def gap_bridge(layer, i, j, di, dj, width, net):
     """Join unit (i, j) to its neighbour (i + di, j + dj) across the gap."""
     x, y = centre(i, j)
     reach = snap(UNIT / 2 - INSET - 0.5) if layer == TM1 else 5.0
     if di:
         box(layer, x + reach, y - width / 2, x + PITCH - reach, y + width / 2, net)
     else:
-        box(layer, x + shift - width / 2, y + reach, x + shift + width / 2, y + PITCH - reach, net)
-
-
-INSET = 5.0
+        box(layer, x - width / 2, y + reach, x + width / 2, y + PITCH - reach, net)
 
 
 def unit_cell():
