@@ -186,11 +186,11 @@ coupling_fF                          1.654 fF, po into sense              ``sign
 next pairs                           pr-sense 0.535, rst1-sense 0.463,    ``python3 benches/coupling.py`` with
                                      rst2-s2 0.188, smp-s2 0.187 fF       ``SIGNOFF_NETLIST`` on the extracted core
 planted fault cr_unit_on_coff        caught by LVS                        ``signoff run signoff/core.toml``
-extracted wiring, whole cell         1503 fF                              ``signoff run signoff/core.toml`` (pex)
-sense                                171 fF, 121 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
+extracted wiring, whole cell         1466 fF                              ``signoff run signoff/core.toml`` (pex)
+sense                                168 fF, 119 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
 s2                                   43 fF, 22 fF of it to vssa           ``signoff extract signoff/core.toml rg_core``
-vhold                                96 fF, 55 fF of it to vssa           ``signoff extract signoff/core.toml rg_core``
-v1                                   368 fF, 188 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
+vhold                                96 fF, 57 fF of it to vssa           ``signoff extract signoff/core.toml rg_core``
+v1                                   367 fF, 187 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
 ==================================== ==================================== ==========================================
 
 The net figures are the sums of the extracted capacitors in

@@ -384,7 +384,7 @@ def array():
     # Branch every SENSE unit on TopMetal2 to a trunk over the next Cs2 or centre column. A Cr or
     # Coff plate edge is then crossed once, which keeps the drives' fringe into SENSE low.
     strap_y = centre(0, 9)[1]
-    sense_x, drop_y = 5 * PITCH, strap_y + 4.0
+    sense_x, drop_y = 4 * PITCH, strap_y + 4.0
     for i, trunk in ((1, 2), (3, 2), (4, 5), (6, 5), (7, 8), (9, 8)):
         for j in range(1, 9):
             x, y = centre(i, j)
