@@ -1,7 +1,7 @@
 # IHP PCell to GDS
-# Run by klayout -zz with -rd device, params (name=value;...), name and out.
 import pya
 
+# Read the PCell's parameters from -rd params_text, as name=value pairs split by ;
 library = pya.Library.library_by_name("SG13_dev")
 params = {}
 for pair in filter(None, params_text.split(";")):
