@@ -81,23 +81,25 @@ and whose top plate is reached through Vmim and TopMetal1. The summing nodes
 (SENSE, and s2 of Cf2) are on the top plates, so the bottom-plate parasitics
 to the substrate land on the driven nets (pr, po, v1, vhold).
 
-The map below shows the array as it is drawn, row r7 at the top. The ring is
-not shown.
+The map below shows the array as it is drawn, row r7 at the top. R marks a
+unit of the dummy ring.
 
-======= ====== ====== ====== ====== ====== ====== ====== ====== ======
-Row     c0     c1     c2     c3     c4     c5     c6     c7     c8
-======= ====== ====== ====== ====== ====== ====== ====== ====== ======
-r7      Coff   Cs2    Cf1    Cf1    D      Coff   Cf1    Cs2    Coff
-r6      Cf1    Cs2    Coff   Coff   D      Cf1    Coff   Cs2    Cf1
-r5      Coff   Cs2    Cf1    Cf1    Cf2    Coff   Cf1    Cs2    Cr
-r4      Cf1    Cs2    Cr     Coff   Cf2    Cr     Coff   Cs2    Coff
-r3      Coff   Cs2    Coff   Cr     Cf2    Coff   Cr     Cs2    Cf1
-r2      Cr     Cs2    Cf1    Coff   Cf2    Cf1    Cf1    Cs2    Coff
-r1      Cf1    Cs2    Coff   Cf1    D      Coff   Coff   Cs2    Cf1
-r0      Coff   Cs2    Cf1    Coff   D      Cf1    Cf1    Cs2    Coff
-======= ====== ====== ====== ====== ====== ====== ====== ====== ======
+====== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Row    ring  c0    c1    c2    c3    c4    c5    c6    c7    c8    ring
+====== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+ring   R     R     R     R     R     R     R     R     R     R     R
+r7     R     Coff  Cs2   Cf1   Cf1   D     Coff  Cf1   Cs2   Coff  R
+r6     R     Cf1   Cs2   Coff  Coff  D     Cf1   Coff  Cs2   Cf1   R
+r5     R     Coff  Cs2   Cf1   Cf1   Cf2   Coff  Cf1   Cs2   Cr    R
+r4     R     Cf1   Cs2   Cr    Coff  Cf2   Cr    Coff  Cs2   Coff  R
+r3     R     Coff  Cs2   Coff  Cr    Cf2   Coff  Cr    Cs2   Cf1   R
+r2     R     Cr    Cs2   Cf1   Coff  Cf2   Cf1   Cf1   Cs2   Coff  R
+r1     R     Cf1   Cs2   Coff  Cf1   D     Coff  Coff  Cs2   Cf1   R
+r0     R     Coff  Cs2   Cf1   Coff  D     Cf1   Cf1   Cs2   Coff  R
+ring   R     R     R     R     R     R     R     R     R     R     R
+====== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
-D marks the four dummies of the schematic. They and the ring have both
+D marks the four dummies of the schematic. They and the ring units have both
 plates on vssa, so LVS drops them as shorted dummies.
 
 ==========  =====  ============  =============
