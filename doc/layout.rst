@@ -210,3 +210,7 @@ The accuracy bench was run once on the extracted core at tt, with a copy of
 ``build/gds/{cell}.gds``, by ``signoff sim COPY accuracy --corner tt
 --samples 0``. It gave cx_error_fF = -3.252 fF (Cr 1.4996 pF, Coff
 5.4985 pF), the figure that the row accuracy_typ judges.
+
+The hold bench at ff_hot (row hold_droop_hot) was started on the extracted
+core in the same way and stopped unfinished after 55 minutes on one thread,
+so no droop figure of the drawn core exists yet.
