@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables convert test pytest signoff clean stress flow layout
+.PHONY: all tables convert test pytest signoff clean stress flow layout extract
 
-all: cosim tables
+all: cosim tables extract
 
 include mk/logic.mk
 
@@ -22,6 +22,11 @@ convert: cosim
 layout:
 	$(PYTHON) layout/rg_core.py
 
+# Magic's extraction of rg_core, with each transistor's fingers joined
+extract: layout
+	signoff extract signoff/core.toml rg_core
+	$(PYTHON) scripts/join_fingers.py build/extracted/rg_core.spice build/extracted/rg_core_joined.spice
+
 # logic from RTL to a checked layout, in build/flow
 flow:
 	$(PYTHON) flow/run.py
@@ -30,7 +35,7 @@ pytest: cosim
 	$(PYTHON) -m pytest -v tests
 
 # every configuration in signoff/, whole
-signoff: cosim
+signoff: cosim extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

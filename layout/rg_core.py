@@ -215,38 +215,38 @@ def ota(prefix, x, y, nets, ntail, nout, switches):
     """Two-stage Miller op-amp of rg_ota above its switch row; returns the rows."""
     inp, inn, out, ib = nets
     d1, d2, tail = prefix + "d1", prefix + "d2", prefix + "tail"
-    quarter_pair = ntail // 4
+    second_n = -(-nout // 8)
+    second_p = 4 * -(-nout // 16)
 
     # switch row
     switch_row, above, below = switches
 
     # mirror and second stage
     nmos = Row("n", x, 0, zone=prefix)
-    half = (nout // 4) // 2
-    nmos.add(out, d2, "vssa", half * 4, 2, half)
-    order = "ABBABAABAB" if ntail // 4 == 5 else "ABBAAB"
-    for letter in order:
-        nmos.add(d1 if letter == "A" else d2, d1, "vssa", 2, 2, 1)
-    nmos.add(out, d2, "vssa", (nout // 4 - half) * 4, 2, nout // 4 - half)
+    half = second_n // 2
+    nmos.add(out, d2, "vssa", nout * half / second_n, 2, half)
+    for letter in "ABBA":
+        nmos.add(d1 if letter == "A" else d2, d1, "vssa", ntail * 0.25, 2, 1)
+    nmos.add(out, d2, "vssa", nout * (second_n - half) / second_n, 2, second_n - half)
 
     # input pair
     pair = Row("p", x, 0, well=tail, zone=prefix)
     for letter in "ABBAABBA":
         if letter == "A":
-            pair.add(d1, inn, tail, quarter_pair * 1.9, 1, quarter_pair)
+            pair.add(d1, inn, tail, ntail * 1.9 / 4, 1, 1)
         else:
-            pair.add(d2, inp, tail, quarter_pair * 1.9, 1, quarter_pair)
+            pair.add(d2, inp, tail, ntail * 1.9 / 4, 1, 1)
 
     # tail, bias diode and second-stage source, in two rows around the diode
     mirrors = []
     for with_diode in (True, False):
         row = Row("p", x, 0, well="vdda", zone=prefix)
-        row.add(out, ib, "vdda", nout // 2, 2, nout // 4)
-        row.add(tail, ib, "vdda", ntail // 2, 2, ntail // 4)
+        row.add(out, ib, "vdda", nout // 2, 2, second_p // 4)
+        row.add(tail, ib, "vdda", ntail // 2, 2, 1)
         if with_diode:
             row.add(ib, ib, "vdda", 2, 2, 1)
-        row.add(tail, ib, "vdda", ntail // 2, 2, ntail // 4)
-        row.add(out, ib, "vdda", nout // 2, 2, nout // 4)
+        row.add(tail, ib, "vdda", ntail // 2, 2, 1)
+        row.add(out, ib, "vdda", nout // 2, 2, second_p // 4)
         mirrors.append(row)
 
     top_y = stack_rows([
