@@ -1001,3 +1001,20 @@ VDDD into an unpowered VDDA
 ---------------------------
 
 The rail-order bench (`python3 scripts/unit_sim.py benches/unit/rail_order.sp --corner C`) holds one rail absent. With VDDD absent every shifter output that drives a switch gate stays below 0.17 mV and every complementary output within 5 mV of VDDA at tt, ss_cold and ff_hot, and the host references carry at most 74 nA with VDDA absent. VDDD itself feeds the unpowered rail: with VDDA held at ground it sources 28.9 uA at tt, 1.8 uA at ss_cold and 67.7 uA at ff_hot, and a VDDA left with 1 Mohm to ground rises to 0.51 V at tt and 0.78 V at ff_hot. The path has not been traced. The likely one is each shifter's pull-down, whose gate sits on VDDD, acting as a source follower from its VDDD inverter into the output node, and from there the pull-up PMOS drain junction into the VDDA well. Until it is mended, bring VDDA up no later than VDDD.
+
+Extracted core in the whole-circuit benches
+-------------------------------------------
+
+Magic extracts every finger of a drawn transistor as a device of its own. The first drawn core, with the op-amp fingers of the schematic (2 um wide, up to 48 a device), gave 235 MOS devices in place of the schematic's 32, and the hold bench at ff_hot on that netlist had not finished after 55 minutes on one thread, against 40 minutes on the schematic. The op-amp fingers are now 5 to 10 um wide (the HV models are fitted up to 10 um a finger), which leaves 90 extracted devices, and the whole-circuit benches read Magic's netlist with each device's parallel fingers joined into one instance (``scripts/join_fingers.py``, run by ``make extract``). The joined instance carries the summed width and the junction areas and perimeters that Magic gives each net, with ng the finger count, so the kit's model sees the same device. Capacitors and couplings are left as Magic wrote them.
+
+The accuracy bench at tt, three runs started together on the same commit (15b571a), one thread each:
+
+============================== =========== ============ ============= =========== ===========
+Netlist of rg_core             cx_error_fF Time points  Newton iter.  Load time   Wall time
+============================== =========== ============ ============= =========== ===========
+schematic (``--schematic``)    -1.613      14,373       71,095        91.6 s      104.6 s
+Magic's extraction             -3.271      14,307       70,546        119.0 s     137.1 s
+Magic's, fingers joined        -3.263      14,328       70,670        93.3 s      107.4 s
+============================== =========== ============ ============= =========== ===========
+
+Extraction leaves the points a cycle as they were (89.5 against 89.8). With the fingers joined it adds 2.5 % to the cost of a Newton iteration, against 31 % with one device a finger. The joined netlist gives the held levels of Magic's within 0.1 mV and cx_error within 0.01 fF.
