@@ -32,7 +32,7 @@ The picture shows the drawing layers up to TopMetal2. It was drawn from the
 built GDS by ``python3 layout/render.py
 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp``.
 
-The cell is 257.1 x 320.9 um. The array sits at the bottom centre. The C-to-V
+The cell is 257.1 x 337.6 um. The array sits at the bottom centre. The C-to-V
 op-amp is placed above its left half and the gain op-amp above its right half,
 each as five rows from bottom to top:
 
@@ -159,22 +159,21 @@ The trunks pass over the c2b and s2 pads, so SENSE couples 9.1 fF to c2b and
 Input pairs and mirrors
 -----------------------
 
-Each input device is drawn as four quarter devices (5 fingers in the C-to-V
-op-amp, 3 in the gain op-amp) in the order A B B A A B B A, where A is the
-inn device and B the inp device. Both devices have their centroid at the
+Each input device is drawn as four single fingers (9.5 um in the C-to-V
+op-amp, 5.7 um in the gain op-amp) in the order A B B A A B B A, where A is
+the inn device and B the inp device. Both devices have their centroid at the
 middle of the row, and the order mirrors about it. The pair has its own NWell,
 tied to the tail, as the schematic's body connection asks.
 
-The NMOS mirror is drawn finger by finger in the order A B B A B A A B A B
-(C-to-V, 5 fingers per side) and A B B A A B (gain, 3 per side), between the
-two halves of the second-stage device. An odd finger count per side cannot be
-exactly common-centroid in one row. The centroids differ by 0.2 and 0.33
-finger pitches. The PMOS tail and second-stage devices are split into quarters
-placed symmetrically about the column of the bias diode.
+The NMOS mirror is drawn as two fingers a side in the order A B B A, between
+the two halves of the second-stage device, so both sides share one centroid.
+The PMOS tail and second-stage devices are split into quarters placed
+symmetrically about the column of the bias diode. Every finger is 5 to 10 um
+wide, because Magic extracts one device a finger (see the design notes on the
+extracted core).
 
 LVS compares total width and length after parallel devices are merged, so the
-split devices match the schematic's ``ng`` devices without a change to the
-netlists.
+split devices match the schematic's ``ng`` devices.
 
 Results
 -------
@@ -185,14 +184,14 @@ Figure                               Value                                Comman
 DRC, kit KLayout deck                0 violations                         ``signoff run signoff/core.toml``
 LVS                                  110 devices and 21 ports match       ``signoff run signoff/core.toml``
 coupling_fF                          1.654 fF, po into sense              ``signoff run signoff/core.toml``
-next pairs                           pr-sense 0.535, rst1-sense 0.463,    ``python3 benches/coupling.py`` with
-                                     rst2-s2 0.188, smp-s2 0.187 fF       ``SIGNOFF_NETLIST`` on the extracted core
+next pairs                           pr-sense 0.535, rst1-sense 0.527,    ``python3 benches/coupling.py`` with
+                                     smp-s2 0.173, rst2-s2 0.151 fF       ``SIGNOFF_NETLIST`` on the extracted core
 planted fault cr_unit_on_coff        caught by LVS                        ``signoff run signoff/core.toml``
-extracted wiring, whole cell         1466 fF                              ``signoff run signoff/core.toml`` (pex)
-sense                                168 fF, 119 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
-s2                                   43 fF, 22 fF of it to vssa           ``signoff extract signoff/core.toml rg_core``
-vhold                                96 fF, 57 fF of it to vssa           ``signoff extract signoff/core.toml rg_core``
-v1                                   367 fF, 187 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
+extracted wiring, whole cell         1346 fF                              ``signoff run signoff/core.toml`` (pex)
+sense                                162 fF, 122 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
+s2                                   38 fF, 22 fF of it to vssa           ``signoff extract signoff/core.toml rg_core``
+vhold                                93 fF, 59 fF of it to vssa           ``signoff extract signoff/core.toml rg_core``
+v1                                   362 fF, 193 fF of it to vssa         ``signoff extract signoff/core.toml rg_core``
 ==================================== ==================================== ==========================================
 
 The net figures are the sums of the extracted capacitors in
@@ -205,12 +204,6 @@ The planted fault, ``tests/faults/cr_unit_on_coff.patch``, moves the bottom
 plate of the Cr unit at (c0, r2) onto the Coff track. LVS then finds Cr one
 unit short and Coff one unit over.
 
-The accuracy bench was run once on the extracted core at tt, with a copy of
-``signoff/raven_gauge.toml`` that gives ``rg_core`` the layout
-``build/gds/{cell}.gds``, by ``signoff sim COPY accuracy --corner tt
---samples 0``. It gave cx_error_fF = -3.252 fF (Cr 1.4996 pF, Coff
-5.4985 pF), the figure that the row accuracy_typ judges.
-
-The hold bench at ff_hot (row hold_droop_hot) was started on the extracted
-core in the same way and stopped unfinished after 55 minutes on one thread,
-so no droop figure of the drawn core exists yet.
+The whole-circuit benches simulate this netlist with the fingers of each
+transistor joined (``make extract``). Their figures on the drawn core are in
+the README's results.
