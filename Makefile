@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables convert test pytest signoff clean stress flow
+.PHONY: all tables convert test pytest signoff clean stress flow crossings
 
 all: cosim tables
 
@@ -40,3 +40,7 @@ clean:
 # largest VGS, VGD and VDS of every device through four phases, outside CI
 stress:
 	$(PYTHON) scripts/stress.py --corner ff_hot
+
+# each block's shortest testbench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
