@@ -205,6 +205,8 @@ def benches():
         Bench("clkgen_phases", "benches/unit/clkgen_phases.sp", "rg_clkgen",
               "budget of rg_clkgen", lambda: clock_gaps() + [
                   clock_burst(),
+                  at_least("gap_p1_p1d_ns", 0, "ns", BLOCKS + ", rg_clkgen"),
+                  at_least("gap_p2_p2d_ns", 0, "ns", BLOCKS + ", rg_clkgen"),
                   fraction_of_rail("stop_p1_min", "vdd", 0.9, None, BLOCKS + ", rg_clkgen"),
                   fraction_of_rail("stop_p1d_min", "vdd", 0.9, None, BLOCKS + ", rg_clkgen"),
                   fraction_of_rail("stop_p2_max", "vdd", None, 0.1, BLOCKS + ", rg_clkgen"),
@@ -272,7 +274,9 @@ def parse_log(text, may_fail=()):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
-    for name in [name for name in figures if name.startswith("length(") or name.startswith("v(")]:
+
+    # drop node voltages, vector lengths and ngspice's memory report
+    for name in [name for name in figures if name.startswith(("length(", "v(")) or name == "stack"]:
         del figures[name]
     return figures, list(dict.fromkeys(failures))
 
