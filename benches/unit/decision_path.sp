@@ -39,6 +39,12 @@ cinp inp 0 0.25p
 
 xcmp inp inn p1 p1d p1db p2d p2db lat clr trip vddcmp 0 ib rg_comp
 
+* trip shifter to 1.2 V and its wire, as in rg_top
+* Keep this load: unloaded, trip dipped 0.13 V below ground at the set edge at
+* -40 C and 3.6 V, against 0.09 V with it.
+xlvtrip trip trip_l vdda vddd 0 rg_lslv
+cwtrip trip_l 0 50f
+
 .option method=gear reltol=1e-4
 .save v(clkl) v(trip) v(xcmp.vb) v(xcmp.gp) v(xcmp.gn) v(xcmp.op) v(xcmp.on) i(vddcmp) i(vddc)
 .save v(clk) v(clr) v(ib) v(inn) v(inp) v(lat) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db) v(trip) v(vddc) v(vddcmp) v(xcmp.bn) v(xcmp.bp) v(xcmp.cascode) v(xcmp.drain_n) v(xcmp.drain_p) v(xcmp.dummy) v(xcmp.gn) v(xcmp.gp) v(xcmp.nbias) v(xcmp.on) v(xcmp.op) v(xcmp.set) v(xcmp.sn) v(xcmp.sp) v(xcmp.tail) v(xcmp.tl) v(xcmp.tripb) v(xcmp.vb) v(xcmp.xn) v(xcmp.xp) v(xdut.clk1) v(xdut.clk2) v(xdut.clk3) v(xdut.xlat.mid) v(xdut.xp1.mid) v(xdut.xp1d.mid) v(xdut.xp2.mid) v(xdut.xp2d.mid)

@@ -64,6 +64,8 @@ cselx selx_h 0 110f
 cselxb selx_hb 0 110f
 
 .option method=gear reltol=1e-4
+* logic inputs, where each delay starts
+.save v(in_clk) v(in_rst1) v(in_rst2) v(in_rstr) v(in_clr) v(in_fast) v(in_smp) v(in_drv) v(in_selr) v(in_selx)
 .save v(absent) v(clk_h) v(clr_h) v(drv_h) v(drv_hb) v(fast_h) v(rst1_h) v(rst2_h) v(rstr_h) v(selr_h) v(selr_hb) v(selx_h) v(selx_hb) v(smp_h) v(smp_hb) v(vdda) v(vddd) v(xls_clk.ina) v(xls_clk.inb) v(xls_clk.nb) v(xls_clr.ina) v(xls_clr.inb) v(xls_clr.nb) v(xls_drv.ina) v(xls_drv.inb) v(xls_fast.ina) v(xls_fast.inb) v(xls_fast.nb) v(xls_rst1.ina) v(xls_rst1.inb) v(xls_rst1.nb) v(xls_rst2.ina) v(xls_rst2.inb) v(xls_rst2.nb) v(xls_rstr.ina) v(xls_rstr.inb) v(xls_rstr.nb) v(xls_selr.ina) v(xls_selr.inb) v(xls_selx.ina) v(xls_selx.inb) v(xls_smp.ina) v(xls_smp.inb) i(vdda) i(vddd)
 .tran 0.1n 1.6u
 
