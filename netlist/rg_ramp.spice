@@ -28,9 +28,11 @@ xwires s3 vramp vssa rg_ramp_wires
 
 * ramp op-amp, 8 uA tail and 32 uA second stage
 .subckt rg_ota_ramp inp inn out vdda vssa ib
-* 0.8 pF Miller and 20 kohm for the fast-test step, 16 Cs3 units on the summing node;
+* 0.8 pF Miller for the fast-test step, 16 Cs3 units on the summing node;
 * the second stage at 64 units (from 40) for the slew of that step
-xamp inp inn out vdda vssa ib rg_ota ntail=16 nout=64 cc=0.8p rz=20k
+* 18 kohm, not 20: at sf, -40 C and 3.6 V the zero of 20 kohm lifted the reset
+* crossover to 22 MHz and left 54 degrees there.
+xamp inp inn out vdda vssa ib rg_ota ntail=16 nout=64 cc=0.8p rz=18k
 .ends rg_ota_ramp
 
 * Ci3 and its reset
