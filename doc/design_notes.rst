@@ -991,3 +991,89 @@ within 0.01 fF of the reference. At 4 ns the held levels lie 0.28 to
 further in R, and cx_error_fF equals the reference's. So 4 ns is taken for
 the accuracy deck. The hold, conversion and fast-test decks were not
 compared at 4 ns and keep 2 ns.
+
+Ramp op-amp margin at the cold 3.6 V crossings
+----------------------------------------------
+
+``make crossings`` found 54.4 degrees in stab_ramp at sf_cold (reset, the
+unit off the summing node) and 56.8 degrees at fs_cold, against the 55
+degrees of phase_margin_ramp. At -40 C and 3.6 V the fast PMOS input pair
+raises the op-amp's gain-bandwidth, and the nulling zero of the 20 kohm
+resistor lifted the reset crossover to 22 MHz. A smaller resistor puts the
+zero higher and brings the crossover down (20 MHz at 18 kohm). A 1 pF Miller
+capacitor gave 57.8 degrees at sf_cold, but it would slow the fast-test step,
+so it was not taken.
+
+Fix. rg_ota_ramp takes 18 kohm. Worst margin of stab_ramp
+(``python3 scripts/unit_sim.py benches/stab_ramp.sp --corner C --option
+method=gear --option reltol=1e-4``), in degrees:
+
+=========== ======== ========
+Corner      20 kohm  18 kohm
+=========== ======== ========
+tt          64.0     63.3
+ss_cold     65.2     64.1
+ff_hot      62.5     61.6
+ss_cold_bcs 59.6     58.7
+sf_cold     54.4     60.4
+fs_cold     56.8     60.9
+ff_hot_low  63.3     62.1
+=========== ======== ========
+
+The worst of the seven is 57.2 degrees at 16 kohm and 55.3 at 14 kohm, both
+at ss_cold_bcs, so 18 kohm gives the best worst case of the values tried. With it ``benches/unit/ramp_fast.sp`` gives a
+residual spread of 0.21, 0.28 and 0.11 mV at tt, ss_cold and ff_hot and 0.11
+to 0.18 mV at the crossings, inside the 1.5 mV that the ratio needs, and a
+mean residual of 0.68, 3.34 and 0.36 mV (0.91, 3.84 and 0.60 mV before). The
+whole-circuit benches were not run again with this change.
+
+Clock gaps at the cold 3.6 V crossings
+--------------------------------------
+
+``make crossings`` found the gap from a delayed phase falling to the
+opposite phase rising at 0.85 ns at sf_cold and 1.00 ns at fs_cold (0.997
+and 1.003 ns), below the 1 ns that rg_clkgen's budget asks. Each gap is still
+longer than the opening phase's own fall (0.27 to 0.49 ns), so the switches
+of the two phases do not overlap.
+
+The gap is one NOR rise: once p1d falls, p2 rises through its two-PMOS stack
+into the ramp switches' 0.25 pF. With fast PMOS at -40 C and 3.6 V that rise
+is at its shortest. The same rise ends the chain that sets the last edge at
+ss_cold (3.89 ns, of which 1.50 ns is the gap and 2.39 ns comes before it).
+From ss_cold to sf_cold the rise changes 1.77 times, while a 1 ns gap at
+sf_cold and a 4 ns last edge at ss_cold leave room for 1.61 times. Attempts
+with ``benches/unit/clkgen_phases.sp``, each changed in a copy:
+
+- p1 and p2 NOR pull-ups of 3.5 um (from 4.7 um): 1.09 ns at sf_cold, and the
+  last edge 4.29 ns at ss_cold;
+- the clock shifter at wp 2 um (from 1 um) with those pull-ups at 3.9 um:
+  0.99 ns at sf_cold and 3.92 ns at ss_cold;
+- the clock shifter at 2 um with pull-ups of 3.8 um: gaps of 1.013 ns and
+  more, and the last edge at 3.955 ns and less, at tt, ss_cold, ff_hot and the
+  four crossings.
+
+The last one meets both figures by 13 and 45 ps. It changes the clock
+shifter in rg_top and in five testbenches and was not run through the
+stress deck or a whole circuit, so it is not taken. This stays open.
+
+Trip dip in the decision-path testbench
+---------------------------------------
+
+At sf_cold and fs_cold ``benches/unit/decision_path.sp`` found 3.73 V across
+devices of rg_comp. trip dipped 0.13 V below ground at the set edge, so the
+trip-side PMOS of the set-reset latch saw 3.73 V from gate to source. In
+that testbench trip drove nothing, while in rg_top it drives rg_lslv and its
+wire. With rg_lslv and 50 fF on its output, as in rg_top, trip dips 0.09 V
+and the worst device voltage is 3.691 V at sf_cold and 3.697 V at fs_cold,
+with every decision right (``python3 scripts/crossings.py --only
+decision_path``). The testbench now carries that load. At fs_cold the margin
+to 3.7 V is 3 mV.
+
+Shifter testbench delays
+------------------------
+
+``benches/unit/lshv_loads.sp`` saved the shifter outputs but not the logic
+inputs on which its delay measures trigger, so every delay measure failed and
+the run ended with an error. The testbench now saves the inputs. At the four
+crossings every shifter switches within 4.5 ns (worst 4.50 ns, DRV's
+complement rising at sf_cold), inside the 10 ns of rg_lshv's budget.

@@ -444,6 +444,14 @@ def write_doc():
         lines += [f"The last whole run of ``make crossings`` took {wall['wall_s'] / 60:.1f} minutes"
                   f" ({wall['runs']} runs).", ""]
 
+        # name the rows that a later run of single testbenches replaced
+        later = sorted({bench.name for bench, crossing, record, _ in details if record is not None
+                        and (run_folder(bench, crossing) / "crossings.json").stat().st_mtime > WALL.stat().st_mtime})
+        if later:
+            names = later[0] if len(later) == 1 else f"{', '.join(later[:-1])} and {later[-1]}"
+            lines += [f"The rows of {names} come from later runs of"
+                      " ``python3 scripts/crossings.py --only NAME``.", ""]
+
     # one section a case
     for bench, crossing, record, result in details:
         title = f"{bench.name} at {crossing}"
