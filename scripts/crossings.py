@@ -58,7 +58,7 @@ class Result:
         return not self.failures and bool(self.checks) and all(ok for ok, _ in self.checks)
 
 
-# rows and bench settings of the specification
+# read rows and bench settings
 def limits():
     specs = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
     return {spec["name"]: spec for spec in specs}
@@ -81,7 +81,7 @@ def figure(figures, name):
     return figures[name.lower()]
 
 
-# comparisons
+# build checks
 def row(name, figure_name):
     spec = limits()[name]
     low, high = spec.get("min"), spec.get("max")
@@ -120,7 +120,7 @@ def stress_checks(source):
     return [at_most(name, LIMIT_HV, "V", source) for name in ("vgs_max", "vgd_max", "vds_max")]
 
 
-# cell budgets and their sources
+# cell budgets and sources
 CLOCK_BURST_NS = 4.0
 CLOCK_GAP_NS = 1.0
 DECISION_NS = 40.0
@@ -233,7 +233,7 @@ def benches():
     ]
 
 
-# run folder and command of one case
+# place and command a case
 def run_folder(bench, crossing):
     return ROOT / "build/unit" / pathlib.Path(bench.deck).stem / crossing
 
@@ -275,7 +275,7 @@ def parse_log(text, may_fail=()):
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
 
-    # drop node voltages, vector lengths and ngspice's memory report
+    # drop voltages, lengths and memory
     for name in [name for name in figures if name.startswith(("length(", "v(")) or name == "stack"]:
         del figures[name]
     return figures, list(dict.fromkeys(failures))
@@ -313,7 +313,7 @@ def read_run(bench, crossing):
     return record, judge(figures, failures, bench.checks(), corner_values(crossing))
 
 
-# run the cases, at most two at a time
+# run the cases
 def start(bench, crossing):
     folder = run_folder(bench, crossing)
     folder.mkdir(parents=True, exist_ok=True)
@@ -327,7 +327,7 @@ def finish(bench, crossing, process, started):
     folder = run_folder(bench, crossing)
     record = {"command": " ".join(command(bench, crossing)), "exit": process.returncode}
 
-    # accuracy's post step forms Cx from the held levels
+    # form Cx after the accuracy run
     if bench.post:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(CROSSINGS[crossing]["vdd"]))
         post = subprocess.run(["python3", bench.post], cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -360,7 +360,8 @@ def run_all(cases, jobs):
             record = finish(bench, crossing, process, started)
             done += 1
 
-            # report and keep the runs going, whatever the report meets
+            # Report, but keep the runs going if the report itself fails: the
+            # page is written again at the end, where such a fault shows.
             try:
                 _, result = read_run(bench, crossing)
                 verdict = "pass" if result.passed else "FAIL"
@@ -376,7 +377,7 @@ def run_all(cases, jobs):
                 print(f"crossings: {done} of {total}, {bench.name} at {crossing}, report failed: {error!r}", flush=True)
 
 
-# generated document
+# write the page
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = " ".join("=" * width for width in widths)
@@ -404,7 +405,9 @@ def write_doc():
         "CI. ``make crossings`` runs them through ``scripts/unit_sim.py``, two",
         "ngspice runs at a time, and writes this page. A sign-off deck is given",
         "sign-off's solver options, which its own options then override. Every run",
-        "uses nominal devices (no mismatch sample).",
+        "uses nominal devices (no mismatch sample), so comp_offset gives the",
+        "comparator's offset change without mismatch, and the ten samples of its",
+        "row are not run here.",
         "",
     ]
     lines += table(("Crossing", "Process", "VDDA (V)", "VDDD (V)", "Temp (C)", "Res", "Cap"), [
@@ -419,6 +422,8 @@ def write_doc():
     lines += table(("Testbench", "Blocks", "Judged against"),
                    [(bench.name, bench.blocks, bench.serves) for bench in all_benches])
     lines += [
+        "A budget is the cell's figure in the Blocks table of the Raven-Gauge",
+        "architecture, and each check names its source.",
         "A case passes when its run ends normally and every check is met. A run",
         "that stops, prints nothing or leaves a checked figure unmeasured fails, and",
         "so does a failed measure that sign-off does not allow to fail.",
@@ -444,7 +449,7 @@ def write_doc():
         lines += [f"The last whole run of ``make crossings`` took {wall['wall_s'] / 60:.1f} minutes"
                   f" ({wall['runs']} runs).", ""]
 
-        # name the rows that a later run of single testbenches replaced
+        # name rows from later runs
         later = sorted({bench.name for bench, crossing, record, _ in details if record is not None
                         and (run_folder(bench, crossing) / "crossings.json").stat().st_mtime > WALL.stat().st_mtime})
         if later:
@@ -452,7 +457,7 @@ def write_doc():
             lines += [f"The rows of {names} come from later runs of"
                       " ``python3 scripts/crossings.py --only NAME``.", ""]
 
-    # one section a case
+    # add one section a case
     for bench, crossing, record, result in details:
         title = f"{bench.name} at {crossing}"
         lines += [title, "~" * len(title), ""]
@@ -492,7 +497,7 @@ def main():
         wall_time = time.time() - started
         print(f"crossings: wall time {wall_time / 60:.1f} minutes", flush=True)
 
-        # keep the wall time of a whole run for the document
+        # keep a whole run's wall time
         if not args.only and not args.crossing:
             WALL.write_text(json.dumps({"wall_s": round(wall_time, 1), "runs": len(cases)}) + "\n")
     write_doc()
