@@ -1018,6 +1018,7 @@ Magic's, fingers joined        -3.263      14,328       70,670        93.3 s    
 ============================== =========== ============ ============= =========== ===========
 
 Extraction leaves the points a cycle as they were (89.5 against 89.8). With the fingers joined it adds 2.5 % to the cost of a Newton iteration, against 31 % with one device a finger. The joined netlist gives the held levels of Magic's within 0.1 mV and cx_error within 0.01 fF.
+
 Ramp op-amp margin at the cold 3.6 V crossings
 ----------------------------------------------
 
