@@ -21,11 +21,11 @@ def deck_lines(deck, first, last):
     return lines[start:end + 1]
 
 
-def run_control(lines, folder):
-    # Run the lines as the control block of a one-resistor batch deck.
+def run_control(lines, folder, circuit="vsource a 0 1\nrload a 0 1k\n", analysis="op"):
+    # Run the lines as the control block of a batch deck, by default one resistor.
     deck = folder / "pick.sp"
-    circuit = "bench pick\nvsource a 0 1\nrload a 0 1k\n"
-    deck.write_text(circuit + ".control\nset num_threads=1\nop\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    control = ["set num_threads=1", analysis] + lines
+    deck.write_text("bench pick\n" + circuit + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     print(f"running {len(lines)} control lines in ngspice: {lines[-1].strip()}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
