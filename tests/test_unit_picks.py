@@ -145,3 +145,45 @@ def test_fast_ramp_without_decisions_prints_no_spread(tmp_path):
     assert figures.get("count") == 0
     assert "error" in output.lower()
     assert "residual_spread_mv" not in figures and "step_dec_spread_mv" not in figures
+
+
+RAIL_PICKS = {
+    "ref_current_nA": ("let current_count", -35e-9, [(-1) ** index * index * 1e-9 for index in range(1, 14)], 35),
+    "high_outputs_max_V": ("let high_count", 0.25, [(-1) ** index * index * 0.01 for index in range(1, 10)], 0.25),
+    "low_outputs_min_V": ("let low_count", 2.9, [3.0 + index * 0.05 for index in range(4)], 2.9),
+}
+
+
+def rail_pick(figure):
+    pick = deck_lines("unit/rail_order.sp", RAIL_PICKS[figure][0], f"print {figure}")
+    names = re.findall(r"\$&(\w+)", "\n".join(pick))
+    assert len(names) >= 2, f"rail_order: fewer than two values in the pick of {figure}"
+    return pick, names
+
+
+@pytest.mark.parametrize("figure", list(RAIL_PICKS))
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_rail_order_takes_the_worst_value(figure, order, tmp_path):
+    pick, names = rail_pick(figure)
+    _, worst, others, expected = RAIL_PICKS[figure]
+    assert len(others) == len(names) - 1
+    values = [worst] + others if order == "worst first" else others + [worst]
+    measured = [f"let {name} = {value:g}" for name, value in zip(names, values)]
+
+    code, output = run_control(measured + pick, tmp_path)
+    assert code == 0 and "error" not in output.lower()
+    assert measure.parse_figures(output).get(figure.lower()) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("figure", list(RAIL_PICKS))
+@pytest.mark.parametrize("missing", [0, -1])
+def test_rail_order_stops_on_an_unset_value(figure, missing, tmp_path):
+    pick, names = rail_pick(figure)
+    _, worst, others, _ = RAIL_PICKS[figure]
+    values = [worst] + others
+    del names[missing]
+    measured = [f"let {name} = {value:g}" for name, value in zip(names, values)]
+
+    code, output = run_control(measured + pick, tmp_path)
+    assert code != 0
+    assert figure.lower() not in measure.parse_figures(output)

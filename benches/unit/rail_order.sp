@@ -50,7 +50,16 @@ foreach ref vcm vexl vexh vg0 vr0 vrsl vrsh
   meas tran top_$ref max i(vref_$ref) from=5u to=10u
   meas tran bottom_$ref min i(vref_$ref) from=5u to=10u
 end
-compose currents values $&top_vcm $&top_vexl $&top_vexh $&top_vg0 $&top_vr0 $&top_vrsl $&top_vrsh $&bottom_vcm $&bottom_vexl $&bottom_vexh $&bottom_vg0 $&bottom_vr0 $&bottom_vrsl $&bottom_vrsh
+* Put each value in brackets, since compose reads a negative value as a
+* subtraction from the one before. An unset measure makes compose fail with
+* only an error, so count the values and stop when one is missing.
+let current_count = 0
+compose currents values ($&top_vcm) ($&top_vexl) ($&top_vexh) ($&top_vg0) ($&top_vr0) ($&top_vrsl) ($&top_vrsh) ($&bottom_vcm) ($&bottom_vexl) ($&bottom_vexh) ($&bottom_vg0) ($&bottom_vr0) ($&bottom_vrsl) ($&bottom_vrsh)
+let current_count = length(currents)
+if current_count < 14
+  echo "rail_order: a reference current is missing"
+  quit 1
+end
 let ref_current_nA = vecmax(abs(currents))*1e9
 print ref_current_nA
 
@@ -64,13 +73,25 @@ print vddd_into_grounded_vdda_uA
 foreach node clk_h rst1_h rst2_h smp_h drv_h selr_h selx_h rstr_h clr_h fast_h
   meas tran high_$node max v(xtop_b.$node) from=1.2u to=10u
 end
-compose highs values $&high_clk_h $&high_rst1_h $&high_rst2_h $&high_smp_h $&high_drv_h $&high_selr_h $&high_selx_h $&high_rstr_h $&high_clr_h $&high_fast_h
+let high_count = 0
+compose highs values ($&high_clk_h) ($&high_rst1_h) ($&high_rst2_h) ($&high_smp_h) ($&high_drv_h) ($&high_selr_h) ($&high_selx_h) ($&high_rstr_h) ($&high_clr_h) ($&high_fast_h)
+let high_count = length(highs)
+if high_count < 10
+  echo "rail_order: a shifter output high is missing"
+  quit 1
+end
 let high_outputs_max_V = vecmax(highs)
 print high_outputs_max_V
 foreach node smp_hb drv_hb selr_hb selx_hb fast_hb
   meas tran low_$node min v(xtop_b.$node) from=1.2u to=10u
 end
-compose lows values $&low_smp_hb $&low_drv_hb $&low_selr_hb $&low_selx_hb $&low_fast_hb
+let low_count = 0
+compose lows values ($&low_smp_hb) ($&low_drv_hb) ($&low_selr_hb) ($&low_selx_hb) ($&low_fast_hb)
+let low_count = length(lows)
+if low_count < 5
+  echo "rail_order: a shifter output low is missing"
+  quit 1
+end
 let low_outputs_min_V = vecmin(lows)
 print low_outputs_min_V
 meas tran idda_absent avg i(vdda_b) from=5u to=10u
