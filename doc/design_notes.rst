@@ -1000,7 +1000,7 @@ A first planted fault halved the C-to-V op-amp's Miller capacitor (1 pF in place
 VDDD into an unpowered VDDA
 ---------------------------
 
-The rail-order bench (`python3 scripts/unit_sim.py benches/unit/rail_order.sp --corner C`) holds one rail absent. With VDDD absent every shifter output that drives a switch gate stays below 0.17 mV and every complementary output within 5 mV of VDDA at tt, ss_cold and ff_hot, and the host references carry at most 74 nA with VDDA absent. VDDD itself feeds the unpowered rail: with VDDA held at ground it sources 28.9 uA at tt, 1.8 uA at ss_cold and 67.7 uA at ff_hot, and a VDDA left with 1 Mohm to ground rises to 0.51 V at tt and 0.78 V at ff_hot. The path has not been traced. The likely one is each shifter's pull-down, whose gate sits on VDDD, acting as a source follower from its VDDD inverter into the output node, and from there the pull-up PMOS drain junction into the VDDA well. Until it is mended, bring VDDA up no later than VDDD.
+The rail-order bench (`python3 scripts/unit_sim.py benches/unit/rail_order.sp --corner C`) holds one rail absent. With VDDD absent every shifter output that drives a switch gate stays below 0.17 mV and every complementary output within 5 mV of VDDA at tt, ss_cold and ff_hot, and the host references carry at most 29 nA (ff_hot) with VDDA absent. VDDD itself feeds the unpowered rail: with VDDA held at ground it sources 28.9 uA at tt, 1.8 uA at ss_cold and 67.7 uA at ff_hot, and a VDDA left with 1 Mohm to ground rises to 0.51 V at tt and 0.78 V at ff_hot. The path has not been traced. The likely one is each shifter's pull-down, whose gate sits on VDDD, acting as a source follower from its VDDD inverter into the output node, and from there the pull-up PMOS drain junction into the VDDA well. Until it is mended, bring VDDA up no later than VDDD.
 
 Extracted core in the whole-circuit benches
 -------------------------------------------
@@ -1104,3 +1104,8 @@ inputs on which its delay measures trigger, so every delay measure failed and
 the run ended with an error. The testbench now saves the inputs. At the four
 crossings every shifter switches within 4.5 ns (worst 4.50 ns, DRV's
 complement rising at sf_cold), inside the 10 ns of rg_lshv's budget.
+
+Negative values in ngspice's compose
+------------------------------------
+
+The first rail-order bench printed 32.9 nA at tt as the largest reference current, where the largest is 14.6 nA. ``compose NAME values $&a $&b`` reads a negative value as a subtraction from the one before it, and every reference current was negative, so the list collapsed to the sum of their sizes. Each value is now in brackets, and the deck stops when the list is short, because with brackets an unset measure makes compose fail instead of dropping out. The stability decks compose phase margins, which are positive in a working loop. A negative margin would shorten their list, and their guard then stops the run with no figure, so the row fails, although its message blames a loop that never crossed 0 dB.

@@ -61,22 +61,22 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - ramp bow of 15.8 counts at 70 dB
      - costs margin
      - 0.38 V step reference
-     - model bench, not built yet
+     - bow of the normal ramp from the saved conversion waveforms (``python3 scripts/ramp_bow.py``): 0.05 steps over the 1,333-cycle R ramp (0.35 to 1.62 V) at tt in the CI run of commit 4b9c932, 0.03 steps at ss_cold (``signoff sim`` of the conversion at ss_cold, commit 4b9c932); the model bench is not built yet
    * - 11
      - gain op-amp output range narrower than VHOLD range
      - risks conversion_fast
      - 70 dB over 0.35 to 2.3 V
-     - fasttest at ff_hot with 7 pF; not yet run
+     - fasttest at ff_hot with 7 pF: +9.14 fF (Nx 122 fast counts, about 1,965 normal counts) in the CI run of commit 4b9c932 on the schematic; FF7X on the extracted core in the CI run of commit 348c02f
    * - 12
      - comparator offset depends on input level
      - costs margin
      - complementary preamplifier, offset change under 1 mV
-     - comp_offset bench, 10 seeds: 0.500 mV worst at tt in the signoff run of commit 731f1f7, 0.531 mV at ss_cold and 0.469 mV at ff_hot in runs of the same bench outside CI
+     - comp_offset bench, 10 seeds at each corner (``signoff sim signoff/raven_gauge.toml comp_offset --corner C``, commit 110222e): 0.500 mV worst at tt, 0.531 mV at ss_cold, 0.469 mV at ff_hot; at the four crossings, 10 seeds each outside ``make crossings``, 0.875 mV worst at fs_cold
    * - 13
      - skew between EXC and Coff edges saturates the op-amps
      - costs settling
      - both plates driven by matched switches from one control
-     - conversion waveforms at ss_cold, not yet run
+     - saved waveforms of the accuracy runs in the CI run of commit 4b9c932 at tt, ss_cold (sample 1) and ff_hot (sample 1): after power-up the C-to-V output stays within 0.71 to 1.28 V and SENSE within 0.85 to 1.14 V, so neither op-amp output saturates; accuracy_mismatch met at every corner
    * - 14
      - 0.3 mV noise budget does not close
      - costs margin
@@ -91,7 +91,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - plain HV level shifter takes 87 ns at sf, -40 C, 3.6 V, 1.08 V
      - blocks the conversion at a crossing
      - rg_lshv switches within 10 ns there
-     - rg_lshv block bench at sf_cold and fs_cold
+     - ``make crossings``: every shifter of ``benches/unit/lshv_loads.sp`` switches within 4.50 ns at sf_cold and 3.11 ns at fs_cold (worst of the four crossings 4.50 ns)
    * - 17
      - open sensor trips at the first decision with no flag
      - risks silent wrong results
@@ -106,7 +106,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - kit dantenna leaks 0.5 nA on the held node
      - blocks hold_droop_hot after layout
      - no antenna diode or PMOS on held or integrating nets
-     - the schematic gives +1.254 mV at ff_hot (CI run of commit d8fda50); the extracted hold bench waits for the layout (pending layout-rg_core)
+     - hold bench at ff_hot: +1.254 mV on the schematic (CI run of commit 4b9c932), HOLDX on the extracted core (CI run of commit 348c02f); +0.855 mV at the crossing ff_hot_low on the schematic (``make crossings``)
    * - 20
      - 3.6 V across thick-oxide gates rated 3.3 V
      - reliability
@@ -121,7 +121,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - top code range never meets slow transistors at -40 C, 2.7 V
      - risks conversion at a crossing
      - crossing runs outside CI
-     - not yet run
+     - ``make crossings`` at ss_cold_bcs: accuracy -0.997 fF, fast-test ramp residual spread 0.18 mV over 0.35 to 2.3 V, every phase margin met; the normal-mode conversion at ss_cold (``signoff sim``, commit 4b9c932) gives Nr 1326 of the counter's 2047
    * - 23
      - START while busy, unsynchronised inputs, FAST changing
      - risks every code
@@ -131,7 +131,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - random shifter outputs with VDDD absent, reference back-powering VDDA
      - risks the host references
      - rg_lshv output defined without VDDD, NMOS-only switches on reference nets
-     - start-up bench with each rail first, not built yet
+     - ``benches/unit/rail_order.sp`` at tt, ss_cold and ff_hot: with VDDD absent every switch gate stays below 0.17 mV; with VDDA absent the references carry at most 29 nA, but VDDD feeds up to 67.7 uA into a grounded VDDA (pending vddd-backfeed)
    * - 25
      - run time of the hold bench and the model
      - risks time-outs
@@ -151,7 +151,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - extracted coupling from drive nets into summing nodes
      - risks accuracy after layout
      - at most 2 fF, printed after extraction
-     - layout, not built yet
+     - coupling_fF of ``signoff/core.toml``: 1.654 fF, po into SENSE, on Magic's extraction of the drawn core
 
 Review of the first cut
 -----------------------
