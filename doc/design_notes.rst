@@ -1019,6 +1019,8 @@ Magic's, fingers joined        -3.263      14,328       70,670        93.3 s    
 
 Extraction leaves the points a cycle as they were (89.5 against 89.8). With the fingers joined it adds 2.5 % to the cost of a Newton iteration, against 31 % with one device a finger. The joined netlist gives the held levels of Magic's within 0.1 mV and cx_error within 0.01 fF.
 
+These three runs shared the machine with other runs, and the machine's speed moves with its load. Run alone, one after the other on commit 37ee4b1, the same bench took 1.452 ms a Newton iteration on the schematic core and 1.624 ms on the joined extraction, so the extracted core costs about 12 % more an iteration. The CI run of commit 348c02f took 62.0 minutes and 226.3 CPU-minutes, and its whole conversion at tt stopped at its 60-minute time-out. In that run every bench took 36 to 74 % longer an iteration than in the CI run of 4b9c932, and the accuracy bench of commit 4b9c932, run alone right after it, took 1.798 ms an iteration against 1.126 ms in its own CI run. Most of that rise is the machine's.
+
 Ramp op-amp margin at the cold 3.6 V crossings
 ----------------------------------------------
 

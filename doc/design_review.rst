@@ -66,7 +66,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - gain op-amp output range narrower than VHOLD range
      - risks conversion_fast
      - 70 dB over 0.35 to 2.3 V
-     - fasttest at ff_hot with 7 pF: +9.14 fF (Nx 122 fast counts, about 1,965 normal counts) in the CI run of commit 4b9c932 on the schematic; FF7X on the extracted core in the CI run of commit 348c02f
+     - fasttest at ff_hot with 7 pF: +9.14 fF (Nx 122 fast counts, about 1,965 normal counts) in the CI run of commit 4b9c932 on the schematic; +18.64 fF (Nx 121 fast counts) on the extracted core in the CI run of commit 348c02f
    * - 12
      - comparator offset depends on input level
      - costs margin
@@ -106,7 +106,7 @@ The plan was reviewed before any design work. The table keeps each finding with 
      - kit dantenna leaks 0.5 nA on the held node
      - blocks hold_droop_hot after layout
      - no antenna diode or PMOS on held or integrating nets
-     - hold bench at ff_hot: +1.254 mV on the schematic (CI run of commit 4b9c932), HOLDX on the extracted core (CI run of commit 348c02f); +0.855 mV at the crossing ff_hot_low on the schematic (``make crossings``)
+     - hold bench at ff_hot: +1.254 mV on the schematic (CI run of commit 4b9c932), +1.681 mV on the extracted core (CI run of commit 348c02f); +0.855 mV at the crossing ff_hot_low on the schematic (``make crossings``)
    * - 20
      - 3.6 V across thick-oxide gates rated 3.3 V
      - reliability
@@ -257,7 +257,7 @@ README.
      - the held output droops 1.592 mV of the 2 mV on the schematic, and extraction adds junctions and coupling
      - risks hold_droop_hot after layout
      - layout keeps PMOS and diodes off the held net; the droop printed before and after extraction
-     - hold bench at ff_hot on the schematic in the CI run of commit d8fda50: +1.254 mV; the extracted core is not built yet (pending layout-rg_core)
+     - hold bench at ff_hot: +1.254 mV on the schematic (CI run of commit 4b9c932), +1.681 mV on the extracted core (CI run of commit 348c02f); only NMOS switches touch s2 and vhold in the drawn core
    * - 43
      - the whole-circuit decks set a charge tolerance of 1e-15 C against 'timestep too small' stops, at 1.75 times the points
      - costs run time in every whole-circuit bench
